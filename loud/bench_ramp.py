@@ -187,7 +187,9 @@ def judge_segment(folder, segment, levels, dvdd):
         raise SystemExit(f"{segment.name}: edge {wrong} loaded code {codes[wrong]}, expected {expected[wrong]}")
 
     at = sample(time, far, edges + JUDGE_DELAY)
-    errors = settle_errors(time, far, edges, codes, levels, JUDGE_DELAY, LSB)
+    # each step is judged from 60 ns after its edge until the next edge
+    ends = np.append(edges[1:], min(edges[-1] + PERIOD, time[-1]))
+    errors = settle_errors(time, far, edges, ends, codes, levels, JUDGE_DELAY, LSB)
     judged = Judged({}, {}, None, 0.0, 0.0)
     second = False
     for index in range(1, edges.size):

@@ -25,23 +25,37 @@ def sample(time, signal, instants):
     return np.interp(instants, time, signal)
 
 
-def settle_errors(time, signal, edges, codes, levels, delay, lsb):
-    """Error of each step, delay after its edge, against its code's level.
+def settle_errors(time, signal, edges, ends, codes, levels, delay, lsb):
+    """Worst error of each step against its code's level, from delay after its edge to its end.
 
-    edges are the clock edges that start the steps and codes the code
-    driven after each edge; levels holds the settled level of every code.
-    Returns the signed errors in LSB, one per edge.
+    edges are the clock edges that start the steps, ends the instants at
+    which the steps end (usually the next edges), codes the code driven
+    after each edge, and levels the settled level of every code. Returns
+    the signed error of largest magnitude in each window, in LSB.
     """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
     edges = np.asarray(edges, dtype=float)
+    ends = np.asarray(ends, dtype=float)
     codes = np.asarray(codes, dtype=int)
     levels = np.asarray(levels, dtype=float)
-    if edges.shape != codes.shape:
-        raise ValueError("one code is needed for each edge")
+    if not edges.shape == ends.shape == codes.shape:
+        raise ValueError("one end and one code are needed for each edge")
+    if np.any(ends <= edges + delay):
+        raise ValueError("a step ends before its judging window opens")
     if codes.size and (codes.min() < 0 or codes.max() >= levels.size):
         raise ValueError("a code has no settled level")
     if lsb <= 0:
         raise ValueError("lsb must be positive")
-    return (sample(time, signal, edges + delay) - levels[codes]) / lsb
+    starts = edges + delay
+    at_starts = sample(time, signal, starts)
+    at_ends = sample(time, signal, ends)
+    errors = np.empty(edges.size)
+    for index, (start, stop) in enumerate(zip(starts, ends)):
+        inside = (time > start) & (time < stop)
+        window = np.concatenate(([at_starts[index]], signal[inside], [at_ends[index]])) - levels[codes[index]]
+        errors[index] = window[np.argmax(np.abs(window))] / lsb
+    return errors
 
 
 def step_errors(step_levels):

@@ -23,6 +23,16 @@ def code_drive():
     return "\n".join(lines)
 
 
+def code_register():
+    lines = [HEADER, "* output register held at .param code, which the deck sets: unit_on<k> is high below the code",
+             "* 200 ohm a line on the logic supply"]
+    for k in range(RAMP_UNITS):
+        lines.append(f"vregister{k} register{k} 0 {{code > {k} ? dvdd : 0}}")
+        lines.append(f"rregister{k} register{k} unit_on{k} 200")
+    lines.append("")
+    return "\n".join(lines)
+
+
 def column_load():
     lines = [HEADER, "* 320 columns: four sections of 100 ohm and 2 pF", ".subckt column_load near far"]
     nodes = ["near", "column1", "column2", "column3", "far"]
@@ -37,3 +47,4 @@ if __name__ == "__main__":
     PARTS.mkdir(exist_ok=True)
     (PARTS / "code_drive.spice").write_text(code_drive())
     (PARTS / "column_load.spice").write_text(column_load())
+    (PARTS / "code_register.spice").write_text(code_register())

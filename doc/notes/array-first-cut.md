@@ -61,9 +61,11 @@ cells/matched_resistors.spice has 18 res_high_po segments of w = 1.41 um and l =
 
 benches/dac.sp drives the array from a bench diode-connected unit fed with 1.5 uA, with vcp 0.15 V above vbp, and trim at 16. The unit current is fixed rather than ratiometric here, so the span follows the sheet resistance (about 680 mV at ss_cold and 540 mV at ff_hot). At integration vtoi sets the current from vref and the matched segment.
 
-Each point of the .dc sweep costs as much as a fresh operating point, and at many codes ngspice's Newton iteration does not converge and falls back to dynamic gmin stepping, about 150 iterations of 26 ms each with KLU. The sweep then takes far longer than the 2 minutes allowed; the three corners had not finished after FIXME minutes.
+A .dc sweep of the array did not converge from code to code. At many codes ngspice's Newton iteration fell back to dynamic gmin stepping, about 150 iterations of 26 ms each with KLU, so a sweep took far longer than the 2 minutes it was given, and the three corners were stopped before they finished.
 
-The non-convergence was traced on a single cell with a resistive load. Newton cycles without converging (400 iterations were tried) at some load values and not at others, and neither reltol, abstol, vntol, gmin, bypass nor the solver changes that. Removing either driver pull-up, or holding the switch gates from sources, makes it converge in 6 to 15 iterations, and so does a .nodeset of the two gate nodes. Changing the pull-ups from pfet_01v8 to pfet_01v8_hvt makes the single cell converge at every load, but the 400-cell array still falls back to gmin stepping at most codes. A .nodeset of the 145 fixed, trim and spare cells brings the array to about 17 iterations a point, but with KLU each matrix load then takes 0.9 s instead of 26 ms, so that is slower still. With nfet_01v8 in place of nfet_01v8_lvt as the second pull-down, a five-code sweep of the array needed one gmin stepping instead of five and about 60 iterations a code, still above the 18 a code that 2 minutes allow. The static sweep is therefore open, and span_mv and the levels at codes 0, 128 and 255 have no figure yet.
+The non-convergence was traced on a single cell with a resistive load. Newton cycles without converging (400 iterations were tried) at some load values and not at others, and neither reltol, abstol, vntol, gmin, bypass nor the solver changes that. Removing either driver pull-up, or holding the switch gates from sources, makes it converge in 6 to 15 iterations, and so does a .nodeset of the two gate nodes. Changing the pull-ups from pfet_01v8 to pfet_01v8_hvt makes the single cell converge at every load, but the 400-cell array still falls back to gmin stepping at most codes. A .nodeset of the 145 fixed, trim and spare cells brings the array to about 17 iterations a point, but with KLU each matrix load then takes 0.9 s instead of 26 ms, so that is slower still.
+
+The static levels therefore come from a settled transient staircase of the whole circuit, not from .dc (loud/decks.py, and the note "Static code sweep: gmin stepping at every code"). Each code is held for 300 ns and read 10 ns before the next edge, and the 256 codes run as two staircases of 128 side by side, about 12 CPU-minutes a run. benches/dac.sp keeps the .dc sweep of the array alone with ideal bias for design work and is not registered.
 
 ## Step transient
 
