@@ -90,6 +90,11 @@ foreach code 0 128 255
   end
 
   let pm = 180 + phase_at_ugf
+  * a phase that leads at crossover means a right-half-plane pole, which no bode margin makes stable,
+  * so a reading above 180 degrees is taken the other way round the circle
+  if pm > 180
+    let pm = pm - 360
+  end
   let ugf_mhz = ugf / 1e6
   echo "pm_code{$code}_deg = $&pm"
   echo "ugf_code{$code}_mhz = $&ugf_mhz"

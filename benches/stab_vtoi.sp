@@ -107,6 +107,11 @@ foreach code 0 128 255
   end
 
   let pm = 180 + phase_ugf
+  * a phase that leads at crossover means a right-half-plane pole, which no bode margin makes stable,
+  * so a reading above 180 degrees is taken the other way round the circle
+  if pm > 180
+    let pm = pm - 360
+  end
   let ugf_mhz = ugf_hz / 1e6
   let gain_db = db(loop_mag[0])
   let gm = -db(loop_at_180)
