@@ -10,4 +10,4 @@ Both stability decks took the margin as 180 degrees plus the continuous phase at
 
 ## Fix
 
-stab_vtoi and stab_buffer now take a reading above 180 degrees as the margin less 360 degrees, so such a loop prints a negative margin and misses the row. The figures of the healthy design are unchanged (80.5 and 62.5 degrees at tt, `signoff sim signoff/loud.toml stab_vtoi --corner tt` and the same for stab_buffer, 2026-12-23). The misplaced capacitor is kept as a planted circuit fault against vtoi_stability.
+stab_vtoi and stab_buffer now take a reading above 180 degrees as the margin less 360 degrees, so such a loop prints a negative margin and misses the row. The change touches only readings above 180 degrees, and the healthy design read 80.5 and 62.5 degrees at tt just before it (`signoff sim signoff/loud.toml stab_vtoi --corner tt` and the same for stab_buffer, 2026-12-23). With the fix, the misplaced capacitor reads -102.7 degrees at tt. The misplaced capacitor is kept as a planted circuit fault against vtoi_stability.
