@@ -1,6 +1,18 @@
-# Block benches at the crossing of fast and hot with low supply
+# Runs at the crossings of the operating ranges
 
-Each block's shortest bench was run once at ff, 85 C and 1.71 V, outside CI (`signoff sim benches/blocks.toml BENCH --corner ff_hot --at vdd=1.71 --samples 0`, 2026-12-23). Slow and cold with low supply is the ss_cold corner itself, which every row runs. Passives against transistors (res and cap high at the fast corner, low at the slow one) has not been run.
+Each block's shortest bench runs once, outside CI, at the crossings of the specification's ranges. Slow and cold with low supply is the ss_cold corner itself, which every row runs. The other crossings are corners of benches/blocks.toml, the block benches' own configuration, so that no locked file changes.
+
+| Corner | Transistors | Supply (V) | Temperature (C) | res and cap |
+|---|---|---|---|---|
+| ff_hot at 1.71 V | ff | 1.71 | 85 | low |
+| ss_rclow_cold | ss | 1.71 | 0 | low |
+| ss_rclow_hot | ss | 1.71 | 85 | low |
+| ff_rchigh_cold | ff | 1.71 | 0 | high |
+| ff_rchigh_hot | ff | 1.71 | 85 | high |
+
+## Fast and hot at low supply
+
+Run on 2026-12-23 before miller_amp was resized, with `signoff sim benches/blocks.toml BENCH --corner ff_hot --at vdd=1.71 --samples 0`.
 
 | Bench | Figure | ff, 85 C, 1.71 V |
 |---|---|---|
@@ -15,4 +27,26 @@ Each block's shortest bench was run once at ff, 85 C and 1.71 V, outside CI (`si
 | buffer | settling error 60 ns after a step, far end | 0.0055 LSB |
 | buffer | retrace | 183 ns |
 
-Every block still works there. Two figures are close to their budgets and are worth watching as the design moves on. The array's cascode keeps 45 mV of margin at the top code with trim 31, where the budget of the plan expects the thin case at ss_cold instead. The unit's output resistance is 0.95 Gohm against the 1 Gohm assumed in the INL budget, which moves its 0.03 LSB share by a few per cent.
+Every block still works there. The array's cascode keeps 45 mV of margin at the top code with trim 31, and the unit's output resistance is 0.95 Gohm against the 1 Gohm assumed in the INL budget, which moves its 0.03 LSB share by a few per cent.
+
+## Passives against transistors
+
+The four corners were run on 2026-12-23 from 17:05 UTC with `signoff sim benches/blocks.toml cell amp vtoi dac buffer --corner ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot --samples 0 -j 1`, after miller_amp was resized. The run had not finished when this note was written, and its figures are not recorded here yet.
+
+## Static sweep at ff_hot under mismatch
+
+`signoff sim signoff/loud.toml static --corner ff_hot --samples 8 -j 1` ran on 2026-12-23 from 15:34 to 16:32 UTC, at commit 11a2f04, before miller_amp was resized. Its spans therefore show the first amplifier's offset. The buffer, whose input pairs this run is for, is the same as now. It took 113 CPU-minutes for nine staircases (the corner without mismatch and eight samples), 10.3 to 14.6 minutes each.
+
+| Sample | Span (mV) | Start (mV) | INL (LSB) | At code | DNL (LSB) | Offset change (mV) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| none | 599.91 | 301.28 | 0.0121 | 128 | 0.0028 | 0.007 | 13.1 |
+| 1 | 592.97 | 296.53 | 0.1150 | 98 | 0.0184 | 0.361 | 13.0 |
+| 2 | 603.00 | 303.76 | 0.0875 | 194 | 0.0217 | 0.231 | 14.6 |
+| 3 | 599.94 | 301.40 | 0.0949 | 97 | 0.0169 | 0.204 | 14.3 |
+| 4 | 603.12 | 305.99 | 0.1371 | 78 | 0.0214 | 0.432 | 12.0 |
+| 5 | 598.46 | 302.35 | 0.0534 | 228 | 0.0206 | 0.012 | 11.5 |
+| 6 | 599.36 | 300.66 | 0.1054 | 80 | 0.0165 | 0.149 | 10.3 |
+| 7 | 603.79 | 302.87 | 0.1053 | 135 | 0.0157 | 0.231 | 12.4 |
+| 8 | 612.12 | 306.48 | 0.0942 | 208 | 0.0166 | 0.053 | 11.8 |
+
+Every INL, DNL and span is inside its limit. The offset change reaches 0.43 mV (0.18 LSB) in sample 4, the same figure as the worst sample of the CI run at tt, above the 0.10 LSB that the INL budget gives the buffer; its source is described in the note on the buffer's offset change across the range.

@@ -15,3 +15,15 @@ Newton's method does not reach the next code's solution from the previous one th
 The static levels come from a transient staircase instead: each code is held for 300 ns, reached over a 1 ns edge, and read 10 ns before the next edge, with `reltol=1e-4` and rshunt kept for the one operating point at the start. Against .op levels at codes 0 to 5 (tt), the staircase read 2 uV to 2.6 uV low, or about 0.001 LSB. With the default reltol it read 52 uV low, and with `reltol=1e-5` within 1 uV at twice the time points. A whole sweep is about 12,700 time points, 14 to 18 CPU-minutes at tt depending on the machine's load, so the bench runs it as two staircases of 128 codes side by side, the second from an operating point at code 128. Under mismatch both start from the same draw: with the same seed, the two decks gave the same far-end level at code 128 to ten digits.
 
 A staircase driven by a B-source in place of the PWL source, which sets no breakpoints, took half the time points but only 8 % less CPU over 20 codes, and its sparse points straddled the edges where the levels are read, so it was not used.
+
+## Levels far from code 0
+
+The comparison with .op was repeated once at tt, outside CI, at codes 127, 128 and 255, on 2026-12-23 after miller_amp was resized. The operating points came from a small deck of the whole circuit built with the same whole_circuit() text as the static bench (loud.decks), with the code drive held at a .param code, the same options (klu, rshunt=1e12, reltol=1e-4) and the same header and netlist as the tt staircase of that day's static run. Each .op took about 21 s of CPU.
+
+| Code | Staircase, far end (V) | .op, far end (V) | Difference (uV) | Difference (LSB) |
+|---|---|---|---|---|
+| 127 | 0.5998255 | 0.5998276 | -2.1 | -0.0009 |
+| 128 | 0.6021796 | 0.6021796 | 0.04 | 0.00002 |
+| 255 | 0.9008330 | 0.9008637 | -30.7 | -0.013 |
+
+Code 128 starts the second staircase from its own operating point, so it agrees exactly. Code 127, after 127 holds, agrees within the 2 uV seen near code 0. Code 255 reads 31 uV low, 0.013 LSB, after 127 holds of 300 ns (38 us). V(vbp_array) in the .op is the same at every code, so the shortfall is consistent with the slow settling of vbp_array behind its 100 kohm filter, which this comparison did not separate from the other slow nodes. It is about 3 % of the INL budget.
