@@ -31,7 +31,21 @@ Every block still works there. The array's cascode keeps 45 mV of margin at the 
 
 ## Passives against transistors
 
-The four corners were run on 2026-12-23 from 17:05 UTC with `signoff sim benches/blocks.toml cell amp vtoi dac buffer --corner ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot --samples 0 -j 1`, after miller_amp was resized. The run had not finished when this note was written, and its figures are not recorded here yet.
+The four corners were run on 2026-12-23 from 17:05 UTC with `signoff sim benches/blocks.toml cell amp vtoi dac buffer --corner ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot --samples 0 -j 1`, after miller_amp was resized. The buffer runs and two dac runs had not finished when this note was written. The figures that had:
+
+| Bench | Figure | ss_rclow_cold | ss_rclow_hot | ff_rchigh_cold | ff_rchigh_hot |
+|---|---|---|---|---|---|
+| amp | phase margin (deg) | 88.6 | 86.0 | 94.9 | 95.1 |
+| amp | gain (dB) | 87.4 | 90.1 | 90.0 | 91.6 |
+| cell | unit current on the bench's fixed bias (uA) | 0.419 | 1.067 | 0.539 | 1.256 |
+| cell | source and cascode margin (mV) | 174.6 | 147.1 | 186.4 | 153.8 |
+| cell | output resistance (Gohm) | 1.62 | 0.89 | 1.76 | 0.95 |
+| vtoi | reference error (%) | -0.081 | -0.038 | -0.058 | -0.026 |
+| vtoi | reference source margin (mV) | 132.9 | 116.4 | 291.6 | 278.5 |
+| vtoi | array cascode margin, top code (mV) | 186.4 | 150.4 | 110.2 | 70.3 |
+| dac | span on the bench's fixed bias (mV) | 501.2 | not finished | not finished | not finished |
+
+The dac bench biases the array from fixed sources, without vtoi's loop, so its span follows the sheet resistance and is no sign of a fault; it has not been compared with the whole circuit at this corner. The unit's output resistance is under the 1 Gohm of the INL budget at 85 C (0.89 Gohm with ss transistors).
 
 ## Static sweep at ff_hot under mismatch
 

@@ -34,7 +34,7 @@ The low-Vt 64/4 pair put about 0.7 pF of gate on rbias, where 26.7 kohm of refer
 
 | Figure | Before | After |
 |---|---|---|
-| offset sigma at tt, vtoi block bench | 6.4 mV, 1.06 % (40 samples) | not finished in this work |
+| offset sigma at tt, vtoi block bench | 6.4 mV, 1.06 % (40 samples) | 0.82 mV, 0.136 % (40 samples) |
 | span, 8 mismatch samples at tt | 592.7 mV to 612.2 mV | 597.53 mV to 601.32 mV, sigma 1.17 mV (0.195 %) |
 | stab_vtoi phase margin, tt / ss_cold / ff_hot | 80.5 / 79.3 / at least 79.3 deg | 66.4 / 92.0 / 60.6 deg |
 | stab_vtoi gain margin, tt / ss_cold / ff_hot | | 8.9 / 13.2 / 9.4 dB |
@@ -58,4 +58,4 @@ The runs were made on 2026-12-23 with `signoff sim signoff/loud.toml stab_vtoi s
 | 7 | 598.14 | 302.90 | 0.0679 | 16 | 0.0204 | 0.550 | 11.1 |
 | 8 | 599.71 | 301.01 | 0.0912 | 32 | 0.0197 | 0.078 | 11.5 |
 
-The offset change of sample 7, 0.55 mV (0.23 LSB), is the buffer's and is described in the note on the buffer's offset change across the range. The vtoi block bench over 100 samples with the new sizes was not finished in this work, so the offset sigma of the new pair is read from the span's spread only.
+The offset change of sample 7, 0.55 mV (0.23 LSB), is the buffer's and is described in the note on the buffer's offset change across the range. The vtoi block bench ran over 40 samples with the new sizes (`signoff sim benches/blocks.toml vtoi --corner tt --samples 40`), not 100.
