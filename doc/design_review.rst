@@ -117,3 +117,97 @@ is not built yet, the row says so and the item is on the pending list.
        a symmetric site.
      - The logic bench, not built yet, must check the full unit_on vector on every cycle, and the
        layout script must check its site map (both pending).
+
+Review of the first landed circuit and of the plan for the drawn array
+----------------------------------------------------------------------
+
+The landed circuit and the plan for the drawn array were read again and the cases below worked by
+hand. Rows 12 to 22 came from that reading; rows 23 to 25 were met while building the array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 22 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 12
+     - Settling was judged by one sample 60 ns after each edge.
+     - A step inside 0.5 LSB at 60 ns that rings out of it at 80 ns passed.
+     - settle_error_lsb is the worst error from 60 ns after the edge to the next edge.
+     - The measurement's tests include a step that rises by 0.7 LSB at 80 ns; settling at every
+       corner.
+   * - 13
+     - Each fixed-code deck repeated 255 register lines.
+     - stab_vtoi.sp was 641 lines, about 510 of them the register.
+     - One generated part, benches/parts/code_register.spice, holds the register at a .param code
+       through 200 ohm on the logic supply.
+     - stab_vtoi, stab_buffer, noise and startup gave their earlier figures at tt.
+   * - 14
+     - The staircase was compared with .op only at codes 0 to 5.
+     - vbp_array settles with a time constant near 7 us, so a slow drift would not show near code 0.
+     - Compared at codes 127, 128 and 255 at tt on the schematic: within 0.013 LSB.
+     - The note on the static sweep's convergence. The comparison on the extracted array is open.
+   * - 15
+     - Simulation output was committed under build/ and a note still said FIXME.
+     - A clean clone carried a stale run folder.
+     - The folder is no longer tracked and the note is brought up to date.
+     - ``git ls-files build`` prints nothing.
+   * - 16, 22
+     - CI time grows with extraction.
+     - The extracted array makes the whole-circuit static run about 1.6 times slower (20.7 against
+       about 13 CPU-minutes at tt).
+     - The whole circuit keeps capacitance-only extraction and the two configurations run side by
+       side; every bench's CPU is recorded in the README.
+     - The CI run's wall time.
+   * - 17
+     - The span spread by about 1 % under mismatch.
+     - Eight samples ran from 592.7 mV to 612.2 mV, mostly miller_amp's offset.
+     - A standard-Vt 24/3 input pair with an 8/8 load. The span sigma is now 0.195 %.
+     - span_mismatch, a row of the project's own at eight samples.
+   * - 18
+     - The unit_on lines could kick vbp_array.
+     - 0.3 fF from each line moves every unit current by about 1 % through the hold.
+     - vdd shields under, beside and over the column channels and the driver.
+     - array_coupling (at most 2.5 fF); the first cut had 19.6 fF, the shielded array 1.1 fF.
+   * - 19
+     - The array's own row could not fail.
+     - With capacitance only and a stiff bias, the extracted levels equal the schematic's.
+     - unit_array.toml extracts resistance too, and its bench biases the gate line through the
+       same 100 kohm filter as vtoi.
+     - array_inl.
+   * - 20
+     - The site map was checked only against the script's own table.
+     - LVS accepts any permutation of identical cells.
+     - The array bench follows each unit_on line through the extracted netlist to the position of
+       its unit source and computes the gradient INL of that drawn map.
+     - array_gradient_x and array_gradient_y (at most 0.1 LSB); the planted layout fault fills
+       the ramp rows in row order.
+   * - 21
+     - A reset test with run at X proves nothing on RTL.
+     - An if on an X run takes its else branch.
+     - run is X only while rst_n is low.
+     - The reset test, not built yet (pending).
+   * - 23
+     - The stability decks read a leading phase as a large margin.
+     - With miller_amp's capacitor on the mirror's diode node, stab_vtoi printed 257 degrees.
+     - A reading above 180 degrees is taken as the margin less 360 degrees.
+     - The planted circuit fault miller_cap_wrong_node against vtoi_stability.
+   * - 24
+     - out couples to vbp_array inside the drawn array.
+     - The first drawn array had about 288 fF from out to vbp. The coupling current flows through
+       the 100 kohm filter, which moved vbp by about 0.2 mV over the static staircase and gave a
+       DNL step of 0.37 LSB at code 128, where the second staircase starts from a fresh operating
+       point; at 10 MHz the shift is about three times larger.
+     - vbp shielded by vdd from out as from the unit_on lines.
+     - dnl and settling on the extracted array; the array bench prints the out-to-vbp coupling.
+   * - 25
+     - The crossings of the operating ranges.
+     - ss transistors with low passives and ff transistors with high passives, at 1.71 V, 0 C and
+       85 C, and eight mismatch samples at ff_hot.
+     - Nothing missed. The unit's output resistance is 0.89 Gohm at ss, 85 C against the 1 Gohm of
+       the INL budget, and the buffer's offset change reaches 0.23 LSB in one sample against its
+       0.10 LSB share (pending).
+     - The note on the crossing runs.

@@ -45,6 +45,16 @@ The four corners were run on 2026-12-23 from 17:05 UTC with `signoff sim benches
 | vtoi | array cascode margin, top code (mV) | 186.4 | 150.4 | 110.2 | 70.3 |
 | dac | span on the bench's fixed bias (mV) | 501.2 | not finished | not finished | not finished |
 
+The buffer bench was run again on its own at the four corners on 2026-12-23 at 17:41 UTC with `signoff sim benches/blocks.toml buffer -j 3 --corner ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot --samples 0` (34 s of wall time).
+
+| Buffer figure | ss_rclow_cold | ss_rclow_hot | ff_rchigh_cold | ff_rchigh_hot |
+|---|---|---|---|---|
+| offset change, 0.3 V to 0.9 V (mV) | 0.017 | 0.016 | 0.013 | 0.010 |
+| open-loop gain at 0.28 V, 0.6 V, 0.96 V (dB) | 88.6, 90.6, 87.6 | 82.8, 90.4, 86.9 | 88.9, 91.0, 88.7 | 83.0, 90.6, 86.7 |
+| settling error 60 ns after a step, far end (LSB) | 0.011 | 0.015 | 0.0001 | 0.0055 |
+| retrace (ns) | 169 | 168 | 173 | 183 |
+| supply current (uA) | 177 | 182 | 178 | 183 |
+
 The dac bench biases the array from fixed sources, without vtoi's loop, so its span follows the sheet resistance and is no sign of a fault; it has not been compared with the whole circuit at this corner. The unit's output resistance is under the 1 Gohm of the INL budget at 85 C (0.89 Gohm with ss transistors).
 
 ## Static sweep at ff_hot under mismatch
