@@ -250,3 +250,131 @@ foreach name [array names device_cell] {
     load $device_cell($name)
     save $device_cell($name)
 }
+
+# array: the sites inside one ring of dummies, with buses and line ends above and below
+set ring_rows [expr {$rows + 2}]
+set ring_cols [expr {$cols + 2}]
+set bottom_y 12.0
+set top_y [expr {$bottom_y + $ring_rows * $site_h}]
+set array_w [expr {$ring_cols * $site_w}]
+set lower_ramp_rows {1 2 4 5 7 8 10 11}
+set upper_ramp_rows {13 14 16 17 19 20 22 23}
+set trim_groups {t0 t1 t2 t3 t4}
+
+cellname create unit_array
+load unit_array
+
+set dummy 0
+for {set ring_row 0} {$ring_row < $ring_rows} {incr ring_row} {
+    for {set ring_col 0} {$ring_col < $ring_cols} {incr ring_col} {
+        set x [expr {$ring_col * $site_w}]
+        set y [expr {$bottom_y + $ring_row * $site_h}]
+        set row [expr {$ring_row - 1}]
+        set col [expr {$ring_col - 1}]
+        box values 0 0 0 0
+        if {$row >= 0 && $row < $rows && $col >= 0 && $col < $cols} {
+            getcell unit_cell child 0 0 parent [um $x] [um $y]
+            identify site_${row}_${col}
+        } else {
+            getcell dummy_cell child 0 0 parent [um $x] [um $y]
+            identify dummy_$dummy
+            incr dummy
+        }
+    }
+}
+
+# out and dump buses at both edges, joined by every column's lines
+foreach {edge_y direction} [list $bottom_y -1 $top_y 1] {
+    set out_y [expr {$edge_y + $direction * 1.2}]
+    set dump_y [expr {$edge_y + $direction * 2.8}]
+    rect metal3 0 [expr {$out_y - 0.4}] $array_w [expr {$out_y + 0.4}]
+    rect metal3 0 [expr {$dump_y - 0.4}] $array_w [expr {$dump_y + 0.4}]
+    for {set ring_col 0} {$ring_col < $ring_cols} {incr ring_col} {
+        set x [expr {$ring_col * $site_w}]
+        set out_end [expr {$out_y + $direction * 0.4}]
+        rect metal2 [expr {$x + 14.78}] [expr {min($edge_y, $out_end)}] [expr {$x + 15.38}] [expr {max($edge_y, $out_end)}]
+        via2 [expr {$x + 15.08}] $out_y
+        set dump_end [expr {$dump_y + $direction * 0.4}]
+        rect metal2 [expr {$x + 17.22}] [expr {min($edge_y, $dump_end)}] [expr {$x + 17.82}] [expr {max($edge_y, $dump_end)}]
+        via2 [expr {$x + 17.52}] $dump_y
+    }
+}
+
+# unit_on and trim lines in each column's channel, ramp units to the nearer edge and trim to the bottom
+set line_bottom [expr {$bottom_y - 10.0}]
+set line_top [expr {$top_y + 5.0}]
+set map_file [open site_map.txt w]
+for {set col 0} {$col < $cols} {incr col} {
+    set column_groups {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set tag [site_at $row $col]
+        if {[string match t* $tag] && [lsearch $column_groups $tag] < 0} {
+            lappend column_groups $tag
+        }
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        set tag [site_at $row $col]
+        set x [expr {($col + 1) * $site_w}]
+        set y [expr {$bottom_y + ($row + 1) * $site_h + $stub_y}]
+        if {$tag eq "f"} {
+            via1 [expr {$x + 5.5}] $y
+            puts $map_file "site_${row}_${col} vdd"
+            continue
+        }
+        if {$tag eq "s"} {
+            via1 [expr {$x + 0.3}] $y
+            puts $map_file "site_${row}_${col} vss"
+            continue
+        }
+        if {[string match t* $tag]} {
+            set track [expr {$ramp_tracks + [lsearch $column_groups $tag]}]
+            set net trim[string range $tag 1 end]
+            set end $line_bottom
+        } elseif {$row < $rows / 2} {
+            set track [lsearch $lower_ramp_rows $row]
+            set net unit_on$tag
+            set end $line_bottom
+        } else {
+            set track [lsearch $upper_ramp_rows $row]
+            set net unit_on$tag
+            set end $line_top
+        }
+        set track_x [expr {$x + $track_x0 + $track * $track_pitch}]
+        via1 $track_x $y
+        rect metal2 [expr {$track_x - 0.08}] [expr {min($y, $end)}] [expr {$track_x + 0.08}] [expr {max($y, $end)}]
+        puts $map_file "site_${row}_${col} $net"
+        if {[string match unit_on* $net]} {
+            set label_y [expr {$end < $y ? $end : $end - 0.6}]
+            pin $net metal2 [expr {$track_x - 0.08}] $label_y [expr {$track_x + 0.08}] [expr {$label_y + 0.6}]
+        } else {
+            lappend trim_ends($net) $track_x
+        }
+    }
+}
+close $map_file
+
+# trim collectors below the out and dump buses
+foreach group $trim_groups {
+    set net trim[string range $group 1 end]
+    set collector_y [expr {$bottom_y - 4.4 - [string range $group 1 end] * 1.0}]
+    set xs [lsort -real $trim_ends($net)]
+    set x1 [expr {[lindex $xs 0] - 0.6}]
+    rect metal3 $x1 [expr {$collector_y - 0.25}] [expr {[lindex $xs end] + 0.3}] [expr {$collector_y + 0.25}]
+    foreach track_x [lsort -unique -real $xs] {
+        via2 $track_x $collector_y
+    }
+    pin $net metal3 $x1 [expr {$collector_y - 0.25}] [expr {$x1 + 0.3}] [expr {$collector_y + 0.25}]
+}
+
+# supply and bias ports at the left edge
+set row0_y [expr {$bottom_y + $site_h}]
+pin vdd metal3 0 [expr {$row0_y + 8.4}] 1.0 [expr {$row0_y + 8.8}]
+pin vss metal1 0.6 [expr {$bottom_y + 0.31}] 1.2 [expr {$bottom_y + 0.79}]
+pin vbp metal4 0 [expr {$row0_y + 9.2}] 1.0 [expr {$row0_y + 9.8}]
+pin vcp metal4 0 [expr {$row0_y + 11.0}] 1.0 [expr {$row0_y + 11.6}]
+pin out metal3 0 [expr {$bottom_y - 1.6}] 1.0 [expr {$bottom_y - 0.8}]
+pin dump metal3 0 [expr {$bottom_y - 3.2}] 1.0 [expr {$bottom_y - 2.4}]
+
+save unit_array
+gds write unit_array
+quit -noprompt
