@@ -4,7 +4,7 @@ RTL := rtl/loud_logic.sv
 # each ngspice run of the whole circuit holds about 1.8 GB, and the static and ramp benches run two at a time
 SIGNOFF_JOBS ?= 5
 
-.PHONY: all setup rtl netlists test ramp signoff lock clean
+.PHONY: all setup rtl netlists layout test ramp signoff lock clean
 
 all: rtl netlists
 
@@ -29,6 +29,12 @@ build/rtl/loud_logic.v: $(RTL)
 	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 	  setundef -zero; splitnets -ports; stat -liberty $(LIBERTY); write_verilog -noattr -noexpr $@"
 
+# the drawn array, from the kit's device generators; the GDS and .mag files stay under build/
+layout: build/layout/unit_array.gds
+
+build/layout/unit_array.gds: layout/unit_array.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+
 # generated netlists and bench parts, committed
 netlists:
 	$(PYTHON) scripts/gen_unit_array.py
@@ -45,7 +51,7 @@ ramp: setup rtl
 	signoff sim signoff/loud.toml ramp --corner tt --samples 0
 	$(PYTHON) scripts/plot_ramp.py build/signoff/loud.sim.ramp/spec/ramp/tt doc/plots/ramp_far_end.png
 
-signoff: rtl
+signoff: rtl layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \

@@ -143,12 +143,18 @@ proc draw_frame {} {
     rect mcon 6.4 5.565 15.0 5.735
     rect metal1 5.3 5.41 15.1 5.89
 
-    # vertical lines: vss and vdd either side of the channel, then vbp, vdd, out, vcp, dump
+    # vdd floor under the channel, split around the in stubs
+    rect metal1 5.3 3.47 5.7 [expr {$h - 0.3}]
+    rect metal1 0.7 3.47 5.7 [expr {$h - 0.3}]
+    rect metal1 0.7 1.1 5.7 2.55
+
+    # vertical lines: vss and vdd either side of the channel, then vdd, vbp, out, vcp, dump
     rect metal2 0.1 0 0.5 $h
     via1 0.3 0.55
     rect metal2 5.3 0 5.7 $h
     via1 5.5 5.65
-    rect metal2 9.8 0 10.2 $h
+    via1 5.5 1.8
+    rect metal2 13.2 0 13.6 $h
     rect metal2 12.4 0 12.8 $h
     via1 12.6 5.65
     rect metal2 14.78 0 15.38 $h
@@ -156,15 +162,15 @@ proc draw_frame {} {
     rect metal2 17.22 0 17.82 $h
 
     # horizontal lines: vbp and vcp on metal4 over a vdd shield on metal3
-    rect metal3 0 8.4 $w 12.4
+    rect metal3 0 0.5 $w [expr {$h - 0.5}]
     via2 5.5 8.7
-    via2 12.6 8.7
+    via2 12.6 12.1
     rect metal4 0 9.2 $w 9.8
     rect metal4 0 11.0 $w 11.6
-    clear metal3 9.3 8.8 10.7 10.2
-    via2 10.0 9.5
-    via3 10.0 9.5
-    rect metal3 9.75 9.25 10.25 9.75
+    clear metal3 12.7 8.8 14.1 10.2
+    via2 13.4 9.5
+    via3 13.4 9.5
+    rect metal3 13.15 9.25 13.65 9.75
     clear metal3 15.9 10.6 17.3 12.0
     via2 16.6 11.3
     via3 16.6 11.3
@@ -198,6 +204,14 @@ proc draw_unit_wiring {} {
     rect metal1 9.74 4.09 9.97 5.6
     rect metal1 6.64 5.6 6.87 6.35
 
+    # vdd poly between the driver's gates and the source's gate, tied to the tap
+    rect poly 6.0 4.9 14.6 5.2
+    rect locali 11.415 4.885 11.585 5.5
+    rect pc 11.415 4.965 11.585 5.135
+
+    # vdd over the source's gate
+    rect metal1 6.64 6.35 12.9 10.37
+
     # s and c
     rect metal1 15.13 7.0 16.32 7.4
     rect metal1 15.605 4.05 15.835 4.95
@@ -206,14 +220,14 @@ proc draw_unit_wiring {} {
     rect metal1 17.88 4.7 18.11 6.4
 
     # taps to the grid lines
-    via1 10.0 10.77
+    via1 13.4 10.77
     via1 16.6 12.72
     via1 15.08 4.3
     via1 17.52 4.3
 
     pin vdd metal1 5.3 5.41 5.9 5.89
     pin vss metal1 0.6 0.31 1.2 0.79
-    pin vbp metal2 9.8 12.6 10.2 13.2
+    pin vbp metal2 13.2 12.6 13.6 13.2
     pin vcp metal2 16.4 12.9 16.8 13.2
     pin out metal2 14.78 12.6 15.38 13.2
     pin dump metal2 17.22 12.6 17.82 13.2
