@@ -93,7 +93,7 @@ proc pin {name layer x1 y1 x2 y2 {port 1}} {
 
 # devices: name, model, w, l, centre, gate contact side
 set devices {
-    xsource  sky130_fd_pr__pfet_01v8     4.1  8.2  11.0 8.4 top
+    xsource  sky130_fd_pr__pfet_01v8     4.1  8.2  10.7 8.4 top
     xcascode sky130_fd_pr__pfet_01v8_lvt 6    1.5  17.1 9.4 top
     xout     sky130_fd_pr__pfet_01v8_lvt 0.5  0.35 15.4 4.3 bottom
     xdump    sky130_fd_pr__pfet_01v8_lvt 0.5  0.35 17.2 4.3 bottom
@@ -148,7 +148,7 @@ proc draw_frame {} {
     rect metal1 0.7 3.47 5.7 [expr {$h - 0.3}]
     rect metal1 0.7 1.1 5.7 2.55
 
-    # vertical lines: vss and vdd either side of the channel, then vdd, vbp, out, vcp, dump
+    # vertical lines: vss and vdd either side of the channel, then vdd, vbp, vdd, out, vdd, vcp, dump
     rect metal2 0.1 0 0.5 $h
     via1 0.3 0.55
     rect metal2 5.3 0 5.7 $h
@@ -157,7 +157,9 @@ proc draw_frame {} {
     rect metal2 13.2 0 13.6 $h
     rect metal2 12.4 0 12.8 $h
     via1 12.6 5.65
-    rect metal2 14.78 0 15.38 $h
+    rect metal2 13.9 0 14.98 $h
+    rect metal2 15.25 0 15.6 $h
+    rect metal2 15.88 0 16.16 $h
     rect metal2 16.4 0 16.8 $h
     rect metal2 17.22 0 17.82 $h
 
@@ -165,6 +167,8 @@ proc draw_frame {} {
     rect metal3 0 0.5 $w [expr {$h - 0.5}]
     via2 5.5 8.7
     via2 12.6 12.1
+    via2 14.44 6.0
+    via2 16.02 6.0
     rect metal4 0 9.2 $w 9.8
     rect metal4 0 11.0 $w 11.6
     clear metal3 12.7 8.8 14.1 10.2
@@ -202,7 +206,7 @@ proc draw_unit_wiring {} {
     rect metal1 9.665 0.5 9.895 2.5
     rect metal1 6.24 4.09 6.47 5.6
     rect metal1 9.74 4.09 9.97 5.6
-    rect metal1 6.64 5.6 6.87 6.35
+    rect metal1 6.34 5.6 6.57 6.35
 
     # vdd poly between the driver's gates and the source's gate, tied to the tap
     rect poly 6.0 4.9 14.6 5.2
@@ -210,10 +214,10 @@ proc draw_unit_wiring {} {
     rect pc 11.415 4.965 11.585 5.135
 
     # vdd over the source's gate
-    rect metal1 6.64 6.35 12.9 10.37
+    rect metal1 6.34 6.35 14.55 10.33
 
     # s and c
-    rect metal1 15.13 7.0 16.32 7.4
+    rect metal1 14.83 7.0 16.32 7.4
     rect metal1 15.605 4.05 15.835 4.95
     rect metal1 16.765 4.05 16.995 4.95
     rect metal1 15.605 4.7 18.11 4.95
@@ -222,14 +226,14 @@ proc draw_unit_wiring {} {
     # taps to the grid lines
     via1 13.4 10.77
     via1 16.6 12.72
-    via1 15.08 4.3
+    via1 15.26 4.3
     via1 17.52 4.3
 
     pin vdd metal1 5.3 5.41 5.9 5.89
     pin vss metal1 0.6 0.31 1.2 0.79
     pin vbp metal2 13.2 12.6 13.6 13.2
     pin vcp metal2 16.4 12.9 16.8 13.2
-    pin out metal2 14.78 12.6 15.38 13.2
+    pin out metal2 15.25 12.6 15.6 13.2
     pin dump metal2 17.22 12.6 17.82 13.2
     pin in metal1 6.0 2.85 6.5 3.17
     pin on metal1 9.07 3.0 9.3 3.4 0
@@ -306,8 +310,8 @@ foreach {edge_y direction} [list $bottom_y -1 $top_y 1] {
     for {set ring_col 0} {$ring_col < $ring_cols} {incr ring_col} {
         set x [expr {$ring_col * $site_w}]
         set out_end [expr {$out_y + $direction * 0.4}]
-        rect metal2 [expr {$x + 14.78}] [expr {min($edge_y, $out_end)}] [expr {$x + 15.38}] [expr {max($edge_y, $out_end)}]
-        via2 [expr {$x + 15.08}] $out_y
+        rect metal2 [expr {$x + 15.25}] [expr {min($edge_y, $out_end)}] [expr {$x + 15.6}] [expr {max($edge_y, $out_end)}]
+        via2 [expr {$x + 15.425}] $out_y
         set dump_end [expr {$dump_y + $direction * 0.4}]
         rect metal2 [expr {$x + 17.22}] [expr {min($edge_y, $dump_end)}] [expr {$x + 17.82}] [expr {max($edge_y, $dump_end)}]
         via2 [expr {$x + 17.52}] $dump_y
