@@ -17,8 +17,8 @@ vdd and every NMOS terminal on vss.
 | Layer | Use |
 |---|---|
 | poly, li1 | gates, a vdd poly strip between the drivers' gates and the source's gate |
-| met1 | device wiring, vss and vdd rails, the in stub under the channel, vdd floor under the channel and over the source's gate |
-| met2 | vertical lines: vss, eleven unit_on or trim tracks, vdd, vdd, vbp, out, vcp, dump |
+| met1 | device wiring, vss and vdd rails, the in stub under the channel, vdd floor under the channel and over the whole of the source's gate |
+| met2 | vertical lines: vss, eleven unit_on or trim tracks, vdd, vdd, vbp, vdd, out, vdd, vcp, dump |
 | met3 | vdd shield over the whole site, with holes for the vbp and vcp via stacks; out, dump and trim buses outside the array |
 | met4 | horizontal vbp and vcp lines, one of each per row |
 
@@ -37,18 +37,40 @@ where one metal3 collector per group joins them. The site map is the table at th
 vbp and vcp run on met2 in every column and on met4 in every row, joined by via stacks. The met3 vdd
 shield lies between every unit_on or trim track and the met4 lines, the channel has vdd on met2 on
 its side towards the bias lines and a vdd floor on met1 below it, and the in stub stays inside the
-channel. In the extraction with resistance, the coupling capacitors between all 255 unit_on nets and
-vbp add up to 1.10 fF, under the 2.5 fF allowed. The same sum to vcp is 2.57 fF, and the trim nets
-add 0.14 fF to vbp and 0.36 fF to vcp.
+channel. The out line on met2 has a vdd line on each side, 0.27 um and 0.28 um away, so it neither
+faces vbp nor vcp on its own layer, and it runs beside the source only where the source's gate is
+already under vdd. In the extraction with resistance, the coupling capacitors between all 255
+unit_on nets and vbp add up to 1.37 fF, under the 2.5 fF allowed. The same sum to vcp is 2.57 fF, and the trim nets
+add 0.17 fF to vbp and 0.36 fF to vcp. Between out and vbp the same extraction has 1.54 fF, and
+between out and vcp 3.30 fF.
 
 ## Results
 
 | Check | Result | CPU time |
 |---|---|---|
 | make layout | unit_array.gds and the .mag files | 2 s |
-| DRC and LVS, `signoff run signoff/unit_array.toml --only drc,lvs` | DRC 0 errors in the KLayout deck and Magic's full rules; LVS 3200 devices and 266 ports match, the 608 dummy devices dropped as shorted | 74 s for both (35 s wall) |
-| `signoff extract signoff/unit_array.toml unit_array` | build/extracted/unit_array.spice, 53,853 capacitors, 33.7 pF in all | 203 s |
-| coupling, all unit_on nets to vbp | 1.10 fF | |
+| DRC and LVS, `signoff run signoff/unit_array.toml --only drc,lvs` | DRC 0 errors in the KLayout deck and Magic's full rules; LVS 3200 devices and 266 ports match, the 608 dummy devices dropped as shorted | 84 s for both (36 s wall) |
+| `signoff extract signoff/unit_array.toml unit_array` | build/extracted/unit_array.spice, 53,305 capacitors, 35.4 pF in all | 287 s |
+
+The coupling below is the sum of the extracted coupling capacitors between the two groups of nets,
+before and after the out shield. Each row groups the pieces of a net by the name in front of their
+double underscore, with every number in it replaced, as in
+
+```
+grep '^C' build/extracted/unit_array.spice | awk '{a=$2; b=$3; sub(/__.*/,"",a); sub(/__.*/,"",b);
+  gsub(/[0-9]+/,"N",a); gsub(/[0-9]+/,"N",b); if (a>b) {t=a; a=b; b=t}; s[a" "b]+=$4}
+  END {for (k in s) printf "%s %.3f fF\n", k, s[k]*1e15}'
+```
+
+| Nets | Before | After |
+|---|---|---|
+| out to vbp | 288.2 fF | 1.54 fF |
+| out to vcp | 253.3 fF | 3.30 fF |
+| unit_on nets to vbp | 1.10 fF | 1.37 fF |
+| trim nets to vbp | 0.14 fF | 0.17 fF |
+| inner on nets of the ramp units to vbp | 27.2 fF | 26.2 fF |
+| inner off nets of the ramp units to vbp | 26.6 fF | 20.8 fF |
+| vbp to vdd | 4.88 pF | 5.59 pF |
 
 In the extracted netlist the inner nets of a ramp unit carry the schematic's instance name and
 Magic's node name with its corner in 5 nm units, for example xramp0_on__a_31775_34918. The nets of
@@ -75,3 +97,17 @@ agrees with the script's table for all 255 units.
   source gates of the sites it passed. The vbp column line moved away from the drivers, the met1
   vdd floor and wall went under and beside the channel, a vdd poly strip went between the pull-up's
   gate and the source's gate, and the met3 shield now covers the whole site.
+- The first extraction with the unit_on shield still coupled 288 fF from out to vbp and 253 fF from
+  out to vcp. That is about 0.6 fF in each of the 486 sites, dummies included, since the out, vbp and
+  vcp lines run through the dummy ring too. A unit cell extracted on its own (Magic, `extract all`
+  and `ext2spice cthresh 0` on unit_cell) gave 0.62 fF, most of it from the met2 out line 1.2 um
+  beside the met2 vbp line and 1.0 um beside vcp, and the rest from the out line lying over the right
+  end of the source's gate poly and its gate contact strip on met1, which the vdd floor did not
+  cover. A vdd line on met2 now sits between vbp and out and another between out and vcp, each tied
+  to the met3 shield. That brought the cell to 0.026 fF. Cutting the out line short in trial cells
+  showed the rest came from the band of the source's gate contact, where the gate poly and its met1
+  strip ended 0.02 um from the out line. The source moved 0.3 um to the left, so that its gate ends
+  under the vdd line, the out line narrowed to 0.35 um and moved right, and the vdd floor now covers
+  the whole gate. The cell then gave 0.0032 fF, and the whole array 1.54 fF.
+- With the floor reaching the source's drain and the vbp tap, Magic's met1.3b and KLayout's m1.3ab
+  (0.28 um from metal1 wider than 3 um) failed. The floor stops 0.28 um short of both.
