@@ -1,6 +1,5 @@
 LOUD output noise at code 128, far end of the column load, a .noise estimate of the clocked circuit held at one code
 .include cells/vtoi.spice
-.include cells/unit_array.spice
 .include cells/loud_ramp.spice
 .include benches/parts/column_load.spice
 

@@ -1,6 +1,5 @@
 LOUD buffer loop gain in unity gain on the column load, tian injection at codes 0, 128 and 255
 .include cells/vtoi.spice
-.include cells/unit_array.spice
 .include benches/parts/loud_ramp_buffer_open.spice
 .include benches/parts/column_load.spice
 

@@ -1,6 +1,5 @@
 LOUD V-to-I loop gain on the whole circuit, tian injection at the amplifier input, codes 0, 128 and 255
 .include cells/vtoi.spice
-.include cells/unit_array.spice
 .include benches/parts/loud_ramp_vtoi_open.spice
 .include benches/parts/column_load.spice
 

@@ -1,6 +1,5 @@
 LOUD start-up from a supply ramp with every node at 0 V, run low and the reference arriving late
 .include cells/vtoi.spice
-.include cells/unit_array.spice
 .include cells/loud_ramp.spice
 .include benches/parts/column_load.spice
 

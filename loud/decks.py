@@ -42,7 +42,6 @@ def whole_circuit(header, netlist, pins=TRIM_NOMINAL):
 .include {header}
 .include {netlist}
 .include {ROOT}/cells/vtoi.spice
-.include {ROOT}/cells/unit_array.spice
 .include {ROOT}/cells/loud_ramp.spice
 .include {ROOT}/benches/parts/column_load.spice
 
