@@ -1,8 +1,10 @@
 PYTHON ?= python3
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL := rtl/loud_logic.sv
-# each ngspice run of the whole circuit holds about 1.8 GB, and the static and ramp benches run two at a time
-SIGNOFF_JOBS ?= 5
+# each ngspice run of the whole circuit on the drawn array holds about 2.2 GB, and the static and
+# ramp benches run two at a time, so the whole circuit gets four jobs and the array alone one
+SIGNOFF_JOBS ?= 4
+ARRAY_JOBS ?= 1
 
 .PHONY: all setup rtl netlists layout test ramp signoff lock clean
 
@@ -47,15 +49,21 @@ test: setup rtl
 	$(MAKE) signoff
 
 # main job: the whole ramp at typical, and its plot at the far end
-ramp: setup rtl
+ramp: setup rtl layout
 	signoff sim signoff/loud.toml ramp --corner tt --samples 0
 	$(PYTHON) scripts/plot_ramp.py build/signoff/loud.sim.ramp/spec/ramp/tt doc/plots/ramp_far_end.png
 
+# the drawn array's configuration runs beside the whole circuit's, and its report follows
 signoff: rtl layout
+	mkdir -p build/ci
 	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
+	  case $$config in *.limits.toml|signoff/loud.toml|signoff/unit_array.toml) continue;; esac; \
+	  echo "$$config is not run by make signoff" >&2; exit 1; \
 	done
+	signoff run -j $(ARRAY_JOBS) signoff/unit_array.toml > build/ci/unit_array.signoff.txt 2>&1 & array=$$!; \
+	signoff run -j $(SIGNOFF_JOBS) signoff/loud.toml; loud=$$?; \
+	wait $$array; status=$$?; cat build/ci/unit_array.signoff.txt; \
+	test $$loud -eq 0 && test $$status -eq 0
 
 # the locked limits, copied unchanged
 lock:

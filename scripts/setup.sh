@@ -14,7 +14,7 @@ fi
 
 python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-for tool in ngspice iverilog vvp yosys sta signoff; do
+for tool in ngspice iverilog vvp yosys sta magic netgen klayout signoff; do
     command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT does not hold sky130A" >&2; exit 1; }
