@@ -44,3 +44,27 @@ def test_bad_curves_fail(levels):
 def test_worst_of_nothing_fails():
     with pytest.raises(ValueError):
         worst([])
+
+
+def test_every_eighth_code_has_known_inl():
+    codes = np.array(list(range(0, 256, 8)) + [255])
+    lsb = 0.6 / 255
+    levels = 0.3 + lsb * codes
+    levels[codes == 128] += 0.2 * lsb
+    fitted, inl, dnl = endpoint_fit(levels, codes)
+    assert fitted == pytest.approx(lsb)
+    assert worst(inl) == pytest.approx(0.2)
+    assert codes[np.argmax(inl)] == 128
+    assert dnl[15] == pytest.approx(0.2) and dnl[16] == pytest.approx(-0.2)
+
+
+def test_sparse_codes_are_not_taken_as_consecutive():
+    codes = np.array([0, 8, 16, 255])
+    _, inl, _ = endpoint_fit(0.3 + 0.001 * codes, codes)
+    assert np.max(np.abs(inl)) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("codes", [[0, 8, 16], [0, 16, 8, 255], [0.0, 8.0, 16.0, 255.0], [0, 8, 8, 255]])
+def test_bad_codes_fail(codes):
+    with pytest.raises(ValueError):
+        endpoint_fit([0.3, 0.31, 0.32, 0.9], codes)
