@@ -12,10 +12,13 @@ ARRAY_ROWS = 25
 ARRAY_COLUMNS = 16
 GRADIENT = 0.01
 
-SITE = re.compile(r"(?:^|_)site_(\d+)_(\d+)(?=_|$)")
 UNIT_LINE = re.compile(r"unit_on(\d+)")
 CONTROL_LINE = re.compile(r"unit_on\d+|trim\d+")
 GATE_LINE = "vbp"
+CASCODE_LINE = "vcp"
+# Magic names an unlabelled node after a corner of its first tile, in units of 5 nm, and the
+# pieces that resistance extraction cuts from it keep that name after the schematic's
+POSITION = re.compile(r"__a_(n?\d+)_(n?\d+)(?=[a-z]|$)")
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
 SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -32,18 +35,28 @@ class Transistor:
 
     @property
     def gate(self):
-        return self.nets[1]
+        return base_net(self.nets[1])
+
+    @property
+    def channel(self):
+        return {base_net(self.nets[0]), base_net(self.nets[2])}
 
 
 @dataclass
 class Netlist:
+    ports: set = field(default_factory=set)
     transistors: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)
+    positions: dict = field(default_factory=dict)
 
 
 def base_net(net):
     """Net that an extracted piece belongs to; with resistance, the pieces of NET are NET__*."""
     return net.split("__", 1)[0]
+
+
+def magic_coordinate(text):
+    return -int(text[1:]) if text.startswith("n") else int(text)
 
 
 def spice_number(text):
@@ -73,7 +86,7 @@ def logical_lines(path):
 
 
 def read_netlist(path, cell="unit_array"):
-    """Transistors and capacitors of one flat subcircuit; any line it cannot place fails."""
+    """Ports, transistors, capacitors and node positions of one flat subcircuit; any line it cannot place fails."""
     netlist = Netlist()
     inside = None
     found = False
@@ -90,6 +103,7 @@ def read_netlist(path, cell="unit_array"):
                 if found:
                     raise NetlistError(f"{where}: {cell} is defined twice")
                 found = True
+                netlist.ports = set(tokens[2:])
             continue
         if tokens[0] == ".ends":
             if inside is None:
@@ -99,6 +113,13 @@ def read_netlist(path, cell="unit_array"):
         if inside != cell:
             continue
         element(netlist, tokens, where)
+        for token in tokens[1:]:
+            position = POSITION.search(token)
+            if position:
+                point = (magic_coordinate(position.group(1)), magic_coordinate(position.group(2)))
+                known = netlist.positions.setdefault(base_net(token), point)
+                if known != point:
+                    raise NetlistError(f"{where}: {base_net(token)} is named after two places")
     if inside is not None:
         raise NetlistError(f"{path}: .subckt {inside} has no .ends")
     if not found:
@@ -135,47 +156,85 @@ def element(netlist, tokens, where):
         raise NetlistError(f"{where}: unexpected line '{' '.join(tokens)[:60]}'")
 
 
+def grid_lines(values, count, axis):
+    """Groups of the coordinates along one axis, one group a row or column of sites."""
+    values = sorted(set(values))
+    pitch = (values[-1] - values[0]) / (count - 1) if count > 1 else float("inf")
+    groups = [[values[0]]]
+    for value in values[1:]:
+        if value - groups[-1][-1] > pitch / 2:
+            groups.append([value])
+        else:
+            groups[-1].append(value)
+    if len(groups) != count:
+        raise NetlistError(f"the unit sources stand in {len(groups)} {axis}, not {count}")
+    return {value: index for index, group in enumerate(groups) for value in group}
+
+
+def source_sites(netlist, rows, columns):
+    """Site (row, column) of every unit source, keyed by the node between it and its cascode."""
+    nodes = []
+    for transistor in netlist.transistors:
+        if transistor.gate == GATE_LINE:
+            inner = transistor.channel - netlist.ports
+            if len(inner) != 1:
+                raise NetlistError(f"{transistor.name} on {GATE_LINE} has {len(inner)} inner nets, not 1")
+            node = inner.pop()
+            if node not in netlist.positions:
+                raise NetlistError(f"{node} carries no position; the site map needs extraction with resistance")
+            nodes.append(node)
+    if len(nodes) != rows * columns:
+        raise NetlistError(f"{len(nodes)} unit sources on {GATE_LINE}, not {rows} x {columns}")
+    row_of = grid_lines([netlist.positions[node][1] for node in nodes], rows, "rows")
+    column_of = grid_lines([netlist.positions[node][0] for node in nodes], columns, "columns")
+    sites = {}
+    for node in nodes:
+        x, y = netlist.positions[node]
+        site = (row_of[y], column_of[x])
+        if site in sites.values():
+            raise NetlistError(f"two unit sources stand at row {site[0]}, column {site[1]}")
+        sites[node] = site
+    return sites
+
+
 def site_map(netlist, units=RAMP_UNITS, rows=ARRAY_ROWS, columns=ARRAY_COLUMNS):
     """Site (row, column) that each unit_on<k> line drives, for k below units.
 
-    A line drives the site named by the other nets of the transistors whose
-    gate is on it. Every line must drive exactly one site, and no site may
-    hang on two lines.
+    A line drives the inverter whose gate is on it; that inverter's output
+    steers a cascode on vcp, and the unit source under that cascode stands
+    at the site, placed by its node's position. Every line must reach
+    exactly one site, and no site may hang on two lines.
     """
-    sites = {}
+    by_gate = {}
     for transistor in netlist.transistors:
-        line = UNIT_LINE.fullmatch(base_net(transistor.gate))
-        if not line:
-            continue
-        k = int(line.group(1))
-        if k >= units:
-            raise NetlistError(f"unit_on{k} is not a line of a {units}-unit array")
-        named = set()
-        for net in transistor.nets[:1] + transistor.nets[2:]:
-            match = SITE.search(base_net(net))
-            if match:
-                named.add((int(match.group(1)), int(match.group(2))))
-        if not named:
-            raise NetlistError(f"{transistor.name} on unit_on{k} names no site in its nets {' '.join(transistor.nets)}")
-        for row, column in named:
-            if row >= rows or column >= columns:
-                raise NetlistError(f"site_{row}_{column} lies outside a {rows} x {columns} array")
-        sites.setdefault(k, set()).update(named)
+        by_gate.setdefault(transistor.gate, []).append(transistor)
+    sources = source_sites(netlist, rows, columns)
 
-    missing = [k for k in range(units) if k not in sites]
-    if missing:
-        raise NetlistError(f"no site for unit_on{', unit_on'.join(str(k) for k in missing[:8])}"
-                           + (f" and {len(missing) - 8} more" if len(missing) > 8 else ""))
     drawn = {}
+    for gate in by_gate:
+        line = UNIT_LINE.fullmatch(gate)
+        if line and int(line.group(1)) >= units:
+            raise NetlistError(f"{gate} is not a line of a {units}-unit array")
     for k in range(units):
-        if len(sites[k]) != 1:
-            named = ", ".join(f"site_{row}_{column}" for row, column in sorted(sites[k]))
-            raise NetlistError(f"unit_on{k} drives {len(sites[k])} sites: {named}")
-        drawn[k] = next(iter(sites[k]))
+        drivers = by_gate.get(f"unit_on{k}", [])
+        outputs = set().union(*(driver.channel for driver in drivers)) - netlist.ports
+        if not outputs:
+            raise NetlistError(f"no site for unit_on{k}: it drives no inner net")
+        steered = set().union(*(switch.channel for output in outputs for switch in by_gate.get(output, []))) - netlist.ports
+        reached = set()
+        for cascode in by_gate.get(CASCODE_LINE, []):
+            if cascode.channel & steered:
+                reached |= cascode.channel - steered - netlist.ports
+        sites = {sources[node] for node in reached if node in sources}
+        if len(sites) != 1:
+            named = ", ".join(f"row {row} column {column}" for row, column in sorted(sites))
+            raise NetlistError(f"unit_on{k} drives {len(sites)} sites{': ' + named if named else ''}")
+        drawn[k] = sites.pop()
+
     owners = {}
     for k, site in drawn.items():
         if site in owners:
-            raise NetlistError(f"site_{site[0]}_{site[1]} hangs on unit_on{owners[site]} and unit_on{k}")
+            raise NetlistError(f"the site at row {site[0]}, column {site[1]} hangs on unit_on{owners[site]} and unit_on{k}")
         owners[site] = k
     return drawn
 

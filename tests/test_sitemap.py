@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from loud.sitemap import (NetlistError, bowl, coupling, linear_gradient, map_inl, read_netlist, site_map,
+from loud.sitemap import (NetlistError, bowl, coupling, linear_gradient, magic_coordinate, map_inl, read_netlist, site_map,
                           spice_number, worst_inl)
 
 CASES = Path(__file__).parent / "cases"
@@ -103,17 +103,12 @@ def test_unknown_axis_fails():
 @pytest.mark.parametrize("name, says", [
     ("array_2x2_missing_line.spice", "no site for unit_on2"),
     ("array_2x2_two_sites.spice", "unit_on2 drives 2 sites"),
+    ("array_2x2_shared_site.spice", "row 0, column 0 hangs on unit_on1 and unit_on2"),
+    ("array_2x2_no_positions.spice", "carries no position"),
 ])
 def test_drawn_map_slips_fail(name, says):
     with pytest.raises(NetlistError, match=says):
         read_2x2(name)
-
-
-def test_site_on_two_lines_fails(tmp_path):
-    text = (CASES / "array_2x2.spice").read_text().replace("site_1_0_on unit_on2", "site_0_0_on unit_on2")
-    (tmp_path / "shared.spice").write_text(text)
-    with pytest.raises(NetlistError, match="hangs on unit_on1 and unit_on2"):
-        site_map(read_netlist(tmp_path / "shared.spice"), units=3, rows=2, columns=2)
 
 
 def test_line_beyond_the_array_fails():
@@ -121,9 +116,10 @@ def test_line_beyond_the_array_fails():
         site_map(read_netlist(CASES / "array_2x2.spice"), units=2, rows=2, columns=2)
 
 
-def test_site_beyond_the_array_fails():
-    with pytest.raises(NetlistError, match="outside"):
-        site_map(read_netlist(CASES / "array_2x2.spice"), units=3, rows=1, columns=2)
+@pytest.mark.parametrize("rows, columns, says", [(3, 2, "4 unit sources on vbp, not 3 x 2"), (4, 1, "in 2 rows, not 4")])
+def test_grid_of_another_size_fails(rows, columns, says):
+    with pytest.raises(NetlistError, match=says):
+        site_map(read_netlist(CASES / "array_2x2.spice"), units=3, rows=rows, columns=columns)
 
 
 @pytest.mark.parametrize("name, says", [
@@ -151,3 +147,8 @@ def test_missing_cell_fails():
 @pytest.mark.parametrize("text, value", [("0.2f", 0.2e-15), ("1.5e-16", 1.5e-16), ("3meg", 3e6), ("2m", 2e-3), ("12", 12.0)])
 def test_spice_numbers(text, value):
     assert spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text, value", [("35575", 35575), ("n120", -120)])
+def test_magic_coordinates(text, value):
+    assert magic_coordinate(text) == value
