@@ -52,3 +52,7 @@ The map figures of the drawn array (layout commit 3400d60, extracted with resist
 ## Coupling to vbp over its limit
 
 The unit_on and trim lines couple 22.3 fF to vbp in the drawn array, nine times the 2.5 fF allowed. The unit_on lines give 19.6 fF of it, from 0.05 fF to 0.10 fF a line (median 0.08 fF) in four capacitors each, and the trim lines 2.7 fF. Where along each line the coupling lies, in the cell or in its column's channel, has not been traced yet, and the fix belongs to the layout once it has. Each cell's inverted node (the inner net on) couples another 64 fF in total, which moves the opposite way when the lines switch, so the net kick at the retrace is smaller than either sum, but the row counts the lines alone.
+
+## Extracted run too slow as it stands
+
+One run on the extracted array with resistance was started at tt (`signoff sim --out build/extracted_tt signoff/unit_array.toml array --corner tt`) and stopped after 14.3 CPU-minutes. By then it had reached 615 ns of the 9.9 us staircase, against 4.3 CPU-minutes for the whole staircase on the schematic, so a full corner would take more than three CPU-hours. The extracted unit_array holds 3,888 transistors, 147,534 resistors and 56,512 capacitors on about 24,000 nets, against about 18,000 unknowns for the schematic array. The time points, iterations and unknowns of the run were not read, because ngspice prints its statistics only when a run ends. A shorter staircase of the first few codes, run to its end, will give them, and the bench is not changed until then.
