@@ -1,7 +1,7 @@
 """The drawn unit array alone into its matched load: INL at every eighth code, the drawn site map and its coupling to vbp.
 
-The gate line vbp is biased by vtoi through its own 100 kohm filter, and the
-codes run as one settled staircase.
+The gate line vbp is biased through vtoi's 100 kohm filter from its 15 reference
+units diode-connected on a bench current, and the codes run as one .dc sweep.
 """
 
 import os
@@ -12,43 +12,70 @@ from pathlib import Path
 import numpy as np
 
 from loud import CODES
-from loud.decks import ROOT, TRIM_NOMINAL, port_lines, read_levels, settled_staircase, simulate
+from loud.decks import ROOT, TRIM_NOMINAL, port_lines, simulate
 from loud.linearity import endpoint_fit, worst
 from loud.sitemap import NetlistError, bowl, coupling, linear_gradient, read_netlist, site_map, worst_inl
-from loud.waves import figure
+from loud.waves import figure, read_vectors
 
 ARRAY_CODES = list(range(0, CODES, 8)) + [CODES - 1]
 PROBES = ["v(out)", "v(vbp)"]
 
 
 def array_circuit(header, netlist):
-    """vtoi from a 0.6 V bench reference through 100 ohm, the array, and matched_resistors on out."""
-    # the netlist carries unit_cell when unit_cell is a listed cell, and vtoi's reference units need it
+    """The array on a loop-free bias, matched_resistors on out, and the unit_on lines driven by code."""
+    # the netlist carries unit_cell when unit_cell is a listed cell, and the reference units need it
     defined = re.search(r"^\s*\.subckt\s+unit_cell\s", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE)
     unit_cell = "" if defined else f".include {ROOT}/cells/unit_cell.spice"
     register_wires = "\n".join(f"cwire_unit{k} unit_on{k} 0 20f" for k in range(CODES - 1))
-    return f"""* supply and reference through its source impedance
+    units = " ".join(f"unit_on{k}" for k in range(CODES - 1))
+    return f"""* supply
 .include {header}
 .include {netlist}
 {unit_cell}
-.include {ROOT}/cells/miller_amp.spice
-.include {ROOT}/cells/vtoi.spice
 .include {ROOT}/cells/matched_resistors.spice
+.include {ROOT}/benches/parts/array_bias.spice
+.include {ROOT}/benches/parts/code_drive.spice
 
 vsupply vdd 0 {{vdd}}
-vreference reference 0 0.6
-rreference reference vref 100
 
 {TRIM_NOMINAL}
 
-xbias vdd 0 vref rbias vbp vcp nbias vtoi
+* The reference current is what vtoi would force: 0.6 V across a reference segment of its
+* own matched_resistors. vtoi's loop is left out, because it takes eight times the iterations.
+vsegment segment 0 0.6
+xsegment segment 0 0 matched_resistors
+freference vbias 0 vsegment -1
+xbias vdd 0 vbias vbp vcp array_bias
+
 xarray vdd 0 vbp vcp out 0
 {port_lines()}
 + unit_array
-xresistors rbias out 0 matched_resistors
+xresistors unused out 0 matched_resistors
+vunused unused 0 0
 
 * output register wires, outside the drawn array
 {register_wires}
+
+* codes 0, 8, ..., 248 and 255
+vstep step 0 0
+bcode code 0 v = min(8 * v(step), {CODES - 1})
+xdrive code {units} code_drive
+"""
+
+
+def sweep_deck(title, circuit, probes):
+    saved = " ".join(probes)
+    return f"""{title}
+{circuit}
+.option klu rshunt=1e12 reltol=1e-4
+
+.control
+save {saved}
+dc vstep 0 {len(ARRAY_CODES) - 1} 1
+rusage all
+wrdata levels.txt {saved}
+.endc
+.end
 """
 
 
@@ -76,12 +103,14 @@ def main():
     # the schematic has no drawn site map; only a designing run on it asks for the levels alone
     layout = None if "--levels-only" in sys.argv[1:] else drawn_map(netlist)
 
-    title = "LOUD unit array alone, settled levels of every eighth code and code 255"
-    simulate(run / "levels", settled_staircase(title, array_circuit(header, netlist), ARRAY_CODES, PROBES))
+    title = "LOUD unit array alone, operating point of every eighth code and code 255"
+    simulate(run / "levels", sweep_deck(title, array_circuit(header, netlist), PROBES))
     times = os.times()
     figure("cpu_minutes", (times.children_user + times.children_system) / 60)
 
-    out, vbp = read_levels(run / "levels", len(ARRAY_CODES), len(PROBES))
+    steps, (out, vbp) = read_vectors(run / "levels" / "levels.txt", len(PROBES))
+    if not np.array_equal(steps, np.arange(len(ARRAY_CODES))):
+        raise SystemExit("array: the sweep did not reach every code")
     lsb, inl, _ = endpoint_fit(out, np.array(ARRAY_CODES))
     figure("inl_lsb", abs(worst(inl)))
     figure("inl_code", float(ARRAY_CODES[int(np.argmax(np.abs(inl)))]))
