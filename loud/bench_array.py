@@ -14,7 +14,7 @@ import numpy as np
 from loud import CODES
 from loud.decks import ROOT, TRIM_NOMINAL, port_lines, simulate
 from loud.linearity import endpoint_fit, worst
-from loud.sitemap import NetlistError, bowl, coupling, linear_gradient, read_netlist, site_map, worst_inl
+from loud.sitemap import NetlistError, bowl, coupling, linear_gradient, net_coupling, read_netlist, site_map, worst_inl
 from loud.waves import figure, read_vectors
 
 ARRAY_CODES = list(range(0, CODES, 8)) + [CODES - 1]
@@ -84,15 +84,16 @@ def drawn_map(netlist):
     try:
         extracted = read_netlist(netlist)
         sites = site_map(extracted)
+        return {
+            "gradient_x_inl_lsb": worst_inl(sites, linear_gradient("x")),
+            "gradient_y_inl_lsb": worst_inl(sites, linear_gradient("y")),
+            "bowl_inl_lsb": worst_inl(sites, bowl()),
+            "vbp_coupling_ff": 1e15 * coupling(extracted, "vbp"),
+            "vcp_coupling_ff": 1e15 * coupling(extracted, "vcp"),
+            "out_vbp_coupling_ff": 1e15 * net_coupling(extracted, "out", "vbp"),
+        }
     except NetlistError as error:
         raise SystemExit(f"array: drawn site map: {error}")
-    return {
-        "gradient_x_inl_lsb": worst_inl(sites, linear_gradient("x")),
-        "gradient_y_inl_lsb": worst_inl(sites, linear_gradient("y")),
-        "bowl_inl_lsb": worst_inl(sites, bowl()),
-        "vbp_coupling_ff": 1e15 * coupling(extracted, "vbp"),
-        "vcp_coupling_ff": 1e15 * coupling(extracted, "vcp"),
-    }
 
 
 def main():

@@ -249,6 +249,21 @@ def coupling(netlist, victim=GATE_LINE):
     return total
 
 
+def net_coupling(netlist, one, other):
+    """Sum of the capacitance between any piece of net one and any piece of net other, in farads."""
+    total = 0.0
+    seen = set()
+    for first, second, value in netlist.capacitors:
+        ends = {base_net(first), base_net(second)}
+        seen |= ends
+        if ends == {one, other}:
+            total += value
+    for net in (one, other):
+        if net not in seen:
+            raise NetlistError(f"no capacitor on net {net}")
+    return total
+
+
 def map_inl(sites, currents):
     """INL in LSB at every code of a thermometer array whose unit k sits at sites[k].
 

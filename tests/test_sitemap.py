@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from loud.sitemap import (NetlistError, bowl, coupling, linear_gradient, magic_coordinate, map_inl, read_netlist, site_map,
-                          spice_number, worst_inl)
+from loud.sitemap import (NetlistError, bowl, coupling, linear_gradient, magic_coordinate, map_inl, net_coupling, read_netlist,
+                          site_map, spice_number, worst_inl)
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -37,6 +37,17 @@ def test_drawn_map_of_2x2_is_read_back():
 def test_coupling_counts_every_piece_of_unit_on_trim_and_vbp_only():
     total = coupling(read_netlist(CASES / "array_2x2.spice"))
     assert total == pytest.approx(0.361e-15, rel=1e-9)
+
+
+def test_net_coupling_sums_pieces_of_both_nets_in_either_order():
+    netlist = read_netlist(CASES / "array_2x2.spice")
+    assert net_coupling(netlist, "out", "vbp") == pytest.approx(0.28e-15, rel=1e-9)
+    assert net_coupling(netlist, "vbp", "out") == pytest.approx(0.28e-15, rel=1e-9)
+
+
+def test_net_coupling_fails_on_a_net_without_capacitors():
+    with pytest.raises(NetlistError):
+        net_coupling(read_netlist(CASES / "array_2x2.spice"), "dump", "vbp")
 
 
 def test_row_order_gradient_along_y_has_hand_answer():

@@ -36,4 +36,7 @@ C5 vbp vss 12f
 C6 unit_on1 unit_on2 0.1f
 C7 vbp xramp0_on__a_5300_3580t1 0.4f
 C8 unit_on10 vdd 0.7f
+C9 out__a_5300_3580t2 vbp__label4xt2 0.25f
+C10 vbp out 0.03f
+C11 out vss 2f
 .ends
