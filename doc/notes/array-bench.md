@@ -4,9 +4,37 @@ The array bench judges the drawn unit_array on its own, without the buffer and t
 
 ## Bias and drive
 
-The array is biased as in the whole circuit. The vtoi block itself (cells/vtoi.spice with miller_amp and 15 schematic unit cells as its reference) is fed from a 0.6 V bench reference through 100 ohm, and its rbias sits on the reference segment of matched_resistors, whose 17 load segments carry out. The gate line vbp therefore reaches the array through vtoi's own 100 kohm res_high_po and MOS decoupling, and vcp comes from vtoi's cascode branch. dump is tied to vss and the trim pins hold code 16 through 1 kohm. Each unit_on line is driven through 200 ohm by benches/parts/code_drive.spice and carries the 20 fF estimated for the output register's wire outside the array.
+The gate line vbp reaches the array through vtoi's own 100 kohm res_high_po and MOS decoupling, but the amplifier loop of vtoi is left out. Its 15 reference unit cells (schematic) are diode-connected, with out on their own gate line, and a bench current source (an F source) sinks from that line the current that 0.6 V drives through a reference segment of a second matched_resistors instance, which is the current vtoi forces at the same corner less the amplifier's offset. vcp comes from a copy of vtoi's fixed bias and cascode branch. The bias is benches/parts/array_bias.spice. The load segments of matched_resistors carry out, dump is tied to vss and the trim pins hold code 16 through 1 kohm. Each unit_on line is driven through 200 ohm by benches/parts/code_drive.spice and carries the 20 fF estimated for the output register's wire outside the array.
 
-The codes 0, 8, ..., 248 and 255 run as one staircase (the staircase deck that the static bench uses), each held 300 ns from an operating point at code 0, and each level is sampled 10 ns before the end of its hold. The INL is the end-point INL of those 33 levels in LSB of the end-point fit, so a code's ideal level lies on the line through codes 0 and 255.
+The codes 0, 8, ..., 248 and 255 run as one .dc sweep of a bench step source, so each code's operating point starts from the previous one's. The INL is the end-point INL of those 33 levels in LSB of the end-point fit.
+
+## Why the transient staircase was slow
+
+Two short decks, each an operating point at code 0 and then a 150 ns transient with one step to code 8 at 50 ns, were run to their end with `rusage all` at tt, one on the extracted array with resistance (layout commit 3400d60) and one on the schematic array. Both used vtoi with its loop, as the bench did then.
+
+| Figure | Extracted, rc | Schematic |
+|---|---|---|
+| circuit equations | 44,727 | 19,161 |
+| matrix non-zeros before factoring | 559,840 | 112,270 |
+| fill-in non-zeros | 3,150,386 | 9,538 |
+| time points accepted / rejected | 118 / 32 | 126 / 39 |
+| iterations, all / transient | 925 / 536 | 1,258 / 631 |
+| matrix load time (s) | 55.7 | 14.1 |
+| matrix factor time (s) | 699.0 | 1.5 |
+| matrix solve time (s) | 8.2 | 0.4 |
+| total analysis time (s) | 773 | 17.5 |
+
+The time step is not the cost: both runs take about the same points and iterations. On the extracted netlist KLU's factor fills in 3.15 million entries, and each factor takes about 0.76 s against 1.2 ms on the schematic, so the factor is 90 % of the run. A capacitance-only extraction was not run.
+
+## Choice of method
+
+A .dc sweep of the 33 codes was tried on the schematic with vtoi's loop and with the loop-free bias. With the loop it took 20,694 iterations and 314 s, because it falls into gmin stepping, and with the loop-free bias 2,500 iterations and 42 s. The two agree within 0.00005 LSB at every code, so the loop does not move the INL. The bench therefore runs the .dc sweep on the loop-free bias. On the schematic at tt it takes 0.90 CPU-minutes and gives 0.0073 LSB, worst at code 144.
+
+On the extracted array with resistance the same sweep is still too slow. The operating point at code 0 took about 9 CPU-minutes and each further code about 2 CPU-minutes, because each iteration still costs one factor of the filled matrix, so a corner would take about 75 CPU-minutes against the 20 allowed. A capacitor adds non-zeros to the matrix even where it stamps nothing, as in a .dc, so the same sweep was run on a copy of the extracted netlist without its capacitors. Its operating point took about 3 CPU-minutes and each further code about 1 CPU-minute, about 35 CPU-minutes a corner, still above the 20 allowed. The bench does not drop the capacitors yet.
+
+In a .dc the resistance of a net that carries no current does not change the levels, and vss (35,897 resistors), vbp (8,977) and vcp (8,084) carry only leakage, while vdd (80,493), out and dump (1,271 each) carry the unit currents. Merging the pieces of the nets without current, and dropping the capacitors, is the next step to measure. A fresh operating point at each code was also tried on the schematic and took about 5 s a code against 1.3 s in the sweep, so it was not carried further.
+
+The .dc levels do not agree with the transient staircase within 0.01 LSB. On the schematic at tt the staircase, held 300 ns a code, gave 0.0261 LSB worst at code 144 and the sweep gives 0.0073 LSB. Since the sweep with vtoi's loop agrees with the loop-free one, the difference lies in the staircase itself, most likely a tail that has not settled after 300 ns, and it has not been traced.
 
 ## Drawn site map
 
@@ -33,11 +61,12 @@ The schematic of unit_array has no site map, so the bench fails on it. While the
 
 | Netlist | Corner | INL (LSB) | Worst code | Span (mV) | CPU (min) |
 |---|---|---|---|---|---|
-| schematic | tt | 0.0261 | 144 | 599.80 | 4.3 |
-| schematic | ss_cold | 0.0382 | 176 | 599.74 | 4.7 |
-| schematic | ff_hot | 0.0175 | 144 | 599.85 | 4.3 |
+| schematic, staircase | tt | 0.0261 | 144 | 599.80 | 4.3 |
+| schematic, .dc sweep | tt | 0.0073 | 144 | 599.96 | 0.90 |
+| schematic, staircase | ss_cold | 0.0382 | 176 | 599.74 | 4.7 |
+| schematic, staircase | ff_hot | 0.0175 | 144 | 599.85 | 4.3 |
 
-CPU is the bench's own cpu_minutes, the CPU of its one ngspice run. On the schematic at tt the level of every code moves by less than 0.004 LSB over the last 140 ns of its hold, and vbp moves by 0.018 mV over the whole staircase.
+CPU is the bench's own cpu_minutes, the CPU of its one ngspice run. The staircase rows are from the earlier transient bench. On the schematic at tt the level of every code moves by less than 0.004 LSB over the last 140 ns of its hold, and vbp moves by 0.018 mV over the whole staircase.
 
 The map figures of the drawn array (layout commit 3400d60, extracted with resistance by `signoff extract signoff/unit_array.toml`, read by loud/sitemap.py) do not depend on the corner:
 
@@ -49,10 +78,25 @@ The map figures of the drawn array (layout commit 3400d60, extracted with resist
 | array.vbp_coupling_ff | 22.3 | at most 2.5 |
 | array.vcp_coupling_ff | 12.9 | none |
 
-## Coupling to vbp over its limit
+## Coupling to vbp before the shield
 
-The unit_on and trim lines couple 22.3 fF to vbp in the drawn array, nine times the 2.5 fF allowed. The unit_on lines give 19.6 fF of it, from 0.05 fF to 0.10 fF a line (median 0.08 fF) in four capacitors each, and the trim lines 2.7 fF. Where along each line the coupling lies, in the cell or in its column's channel, has not been traced yet, and the fix belongs to the layout once it has. Each cell's inverted node (the inner net on) couples another 64 fF in total, which moves the opposite way when the lines switch, so the net kick at the retrace is smaller than either sum, but the row counts the lines alone.
+At commit 3400d60 the unit_on and trim lines coupled 22.3 fF to vbp in the drawn array, nine times the 2.5 fF allowed. The unit_on lines give 19.6 fF of it, from 0.05 fF to 0.10 fF a line (median 0.08 fF) in four capacitors each, and the trim lines 2.7 fF. Where along each line the coupling lies, in the cell or in its column's channel, has not been traced yet, and the fix belongs to the layout once it has. Each cell's inverted node (the inner net on) couples another 64 fF in total, which moves the opposite way when the lines switch, so the net kick at the retrace is smaller than either sum, but the row counts the lines alone. The shield of commit 79bcb2f brings the sum to 1.24 fF.
 
-## Extracted run too slow as it stands
+## Drawn array after the vbp shield
 
-One run on the extracted array with resistance was started at tt (`signoff sim --out build/extracted_tt signoff/unit_array.toml array --corner tt`) and stopped after 14.3 CPU-minutes. By then it had reached 615 ns of the 9.9 us staircase, against 4.3 CPU-minutes for the whole staircase on the schematic, so a full corner would take more than three CPU-hours. The extracted unit_array holds 3,888 transistors, 147,534 resistors and 56,512 capacitors on about 24,000 nets, against about 18,000 unknowns for the schematic array. The time points, iterations and unknowns of the run were not read, because ngspice prints its statistics only when a run ends. A shorter staircase of the first few codes, run to its end, will give them, and the bench is not changed until then.
+With the layout branch merged (commit 79bcb2f, which shields unit_on from vbp), `signoff sim --out build/extracted_new signoff/unit_array.toml array --corner tt` extracted the array, and the map figures below were read from that netlist with the bench's own drawn_map. Its .dc sweep was stopped after a minute, because at the rate above it would have run past the bench's 30 minutes, so no row of unit_array has a value from a bench run at any corner.
+
+| Figure | Commit 3400d60 | Commit 79bcb2f | Limit |
+|---|---|---|---|
+| array.gradient_x_inl_lsb | 0.0073 | 0.0073 | at most 0.1 |
+| array.gradient_y_inl_lsb | 0.0054 | 0.0054 | at most 0.1 |
+| array.bowl_inl_lsb | 0.036 | 0.036 | none |
+| array.vbp_coupling_ff | 22.3 | 1.24 | at most 2.5 |
+| array.vcp_coupling_ff | 12.9 | 2.93 | none |
+| array.out_vbp_coupling_ff | 87.6 | 288.2 | none |
+
+array.out_vbp_coupling_ff is the sum of every capacitor between a piece of out and a piece of vbp. It gates nothing, but it more than tripled with the shield.
+
+## Extracted transient run, stopped
+
+One run on the extracted array with resistance was started at tt (`signoff sim --out build/extracted_tt signoff/unit_array.toml array --corner tt`) and stopped after 14.3 CPU-minutes. By then it had reached 615 ns of the 9.9 us staircase, against 4.3 CPU-minutes for the whole staircase on the schematic, so a full corner would take more than three CPU-hours. The extracted unit_array holds 3,888 transistors, 147,534 resistors and 56,512 capacitors on about 24,000 nets, against about 18,000 unknowns for the schematic array. The time points, iterations and unknowns of the run were not read, because ngspice prints its statistics only when a run ends. The short runs in the section on why the staircase was slow give them.
