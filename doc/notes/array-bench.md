@@ -30,7 +30,7 @@ The time step is not the cost: both runs take about the same points and iteratio
 
 A .dc sweep of the 33 codes was tried on the schematic with vtoi's loop and with the loop-free bias. With the loop it took 20,694 iterations and 314 s, because it falls into gmin stepping, and with the loop-free bias 2,500 iterations and 42 s. The two agree within 0.00005 LSB at every code, so the loop does not move the INL. The bench therefore runs the .dc sweep on the loop-free bias. On the schematic at tt it takes 0.90 CPU-minutes and gives 0.0073 LSB, worst at code 144.
 
-On the extracted array with resistance the same sweep is still too slow. The operating point at code 0 took about 9 CPU-minutes and each further code about 2 CPU-minutes, because each iteration still costs one factor of the filled matrix, so a corner would take about 75 CPU-minutes against the 20 allowed. A capacitor adds non-zeros to the matrix even where it stamps nothing, as in a .dc, so the same sweep was run on a copy of the extracted netlist without its capacitors. Its operating point took about 3 CPU-minutes and each further code about 1 CPU-minute, about 35 CPU-minutes a corner, still above the 20 allowed. The bench does not drop the capacitors yet.
+On the extracted array with resistance the same sweep is still too slow. The operating point at code 0 took about 9 CPU-minutes and each further code about 2 CPU-minutes, because each iteration still costs one factor of the filled matrix, so a corner would take about 75 CPU-minutes against the 20 allowed. A capacitor adds non-zeros to the matrix even where it stamps nothing, as in a .dc, so the same sweep was run on a copy of the extracted netlist without its capacitors. Its operating point took about 3 CPU-minutes and each further code about 1.3 CPU-minutes, about 45 CPU-minutes a corner, still above the 20 allowed. That run was stopped at code 80, and the bench does not drop the capacitors yet.
 
 In a .dc the resistance of a net that carries no current does not change the levels, and vss (35,897 resistors), vbp (8,977) and vcp (8,084) carry only leakage, while vdd (80,493), out and dump (1,271 each) carry the unit currents. Merging the pieces of the nets without current, and dropping the capacitors, is the next step to measure. A fresh operating point at each code was also tried on the schematic and took about 5 s a code against 1.3 s in the sweep, so it was not carried further.
 
