@@ -101,8 +101,11 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
 
-    # the schematic has no drawn site map; only a designing run on it asks for the levels alone
-    layout = None if "--levels-only" in sys.argv[1:] else drawn_map(netlist)
+    # the map is read from the netlist alone, so it runs as a bench of its own that takes seconds
+    if "--map" in sys.argv[1:]:
+        for name, value in drawn_map(netlist).items():
+            figure(name, value)
+        return
 
     title = "LOUD unit array alone, operating point of every eighth code and code 255"
     simulate(run / "levels", sweep_deck(title, array_circuit(header, netlist), PROBES))
@@ -119,9 +122,6 @@ def main():
     figure("span_mv", 1e3 * (out[-1] - out[0]))
     figure("vbp_change_mv", 1e3 * (vbp.max() - vbp.min()))
     np.savetxt(run / "array_levels.txt", np.column_stack([ARRAY_CODES, out, vbp, inl]), header="code out_v vbp_v inl_lsb")
-
-    for name, value in (layout or {}).items():
-        figure(name, value)
 
 
 if __name__ == "__main__":

@@ -46,16 +46,14 @@ From the map the bench prints the INL that a 1 % unit-current gradient would add
 
 | Figure | Gradient | Row |
 |---|---|---|
-| array.gradient_x_inl_lsb | linear, 1 % from column 0 to column 15 | array_gradient_x, at most 0.1 LSB |
-| array.gradient_y_inl_lsb | linear, 1 % from row 0 to row 24 | array_gradient_y, at most 0.1 LSB |
-| array.bowl_inl_lsb | 1 % from the centre to a corner, square of the distance in site pitches | printed only |
-| array.vbp_coupling_ff | sum of every coupling capacitor between a piece of any unit_on or trim line and a piece of vbp | array_coupling, at most 2.5 fF |
+| array_map.gradient_x_inl_lsb | linear, 1 % from column 0 to column 15 | array_gradient_x, at most 0.1 LSB |
+| array_map.gradient_y_inl_lsb | linear, 1 % from row 0 to row 24 | array_gradient_y, at most 0.1 LSB |
+| array_map.bowl_inl_lsb | 1 % from the centre to a corner, square of the distance in site pitches | printed only |
+| array_map.vbp_coupling_ff | sum of every coupling capacitor between a piece of any unit_on or trim line and a piece of vbp | array_coupling, at most 2.5 fF |
 
-array.vcp_coupling_ff, the same sum to vcp, is printed beside it. A plain row order over 16 rows of 16 adds 0.34 LSB under the linear gradient, which the tests work out by hand.
+array_map.vcp_coupling_ff, the same sum to vcp, and array_map.out_vbp_coupling_ff, the sum between out and vbp, are printed beside it. A plain row order over 16 rows of 16 adds 0.34 LSB under the linear gradient, which the tests work out by hand.
 
-The schematic of unit_array has no site map, so the bench fails on it. While the array was not drawn, the bench was run on the schematic with `--levels-only`, which leaves out the map, from a scratch configuration equal to signoff/unit_array.toml without its own rows:
-
-    signoff sim build/schematic/unit_array.toml array --corner tt
+The map is read from the netlist alone and takes seconds, so it runs as a bench of its own, `array_map` (`python3 -m loud.bench_array --map`), and the rows on the map and the coupling are judged from it. The schematic of unit_array has no site map, so array_map fails on it, while the INL bench `array` runs on either netlist.
 
 ## Results
 
@@ -100,3 +98,18 @@ array.out_vbp_coupling_ff is the sum of every capacitor between a piece of out a
 ## Extracted transient run, stopped
 
 One run on the extracted array with resistance was started at tt (`signoff sim --out build/extracted_tt signoff/unit_array.toml array --corner tt`) and stopped after 14.3 CPU-minutes. By then it had reached 615 ns of the 9.9 us staircase, against 4.3 CPU-minutes for the whole staircase on the schematic, so a full corner would take more than three CPU-hours. The extracted unit_array holds 3,888 transistors, 147,534 resistors and 56,512 capacitors on about 24,000 nets, against about 18,000 unknowns for the schematic array. The time points, iterations and unknowns of the run were not read, because ngspice prints its statistics only when a run ends. The short runs in the section on why the staircase was slow give them.
+
+## Drawn array after the out shield
+
+With the out shield of the layout (its note, section on the out coupling), `signoff sim signoff/unit_array.toml array_map --corner tt` gave, on 2026-12-23:
+
+| Figure | Value | Limit |
+|---|---|---|
+| array_map.gradient_x_inl_lsb | 0.0073 | at most 0.1 |
+| array_map.gradient_y_inl_lsb | 0.0054 | at most 0.1 |
+| array_map.bowl_inl_lsb | 0.036 | none |
+| array_map.vbp_coupling_ff | 1.54 | at most 2.5 |
+| array_map.vcp_coupling_ff | 2.93 | none |
+| array_map.out_vbp_coupling_ff | 1.54 | none |
+
+The planted layout fault (tests/faults/site_rows_in_order.patch, ramp rows filled in row order from the bottom) was applied to a copy and built with `make layout`, and the same bench gave 0.318 LSB for array_gradient_y and 0.021 LSB for array_gradient_x, so the row catches it.
