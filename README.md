@@ -2,7 +2,7 @@
 
 LOUD is the ramp generator of the single-slope column converters in a capsule-endoscope image sensor, on SKY130. It produces an 8-bit staircase from 300 mV to 900 mV at 10 MHz, one step on each rising clock edge, and drives 320 column comparators, modelled as 8 pF in a four-section RC ladder of 400 ohm. Every step settles at the far end of that ladder within half an LSB (1.18 mV) in 60 ns. The start of the ramp has a 5-bit production trim.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the logic is SystemVerilog. The whole ramp runs in ngspice on transistors, with the logic in Icarus through d_cosim.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the logic is SystemVerilog. The current-source array is drawn in Magic, and every bench of the whole circuit simulates its extracted netlist. The whole ramp runs in ngspice on transistors, with the logic in Icarus through d_cosim.
 
 ## Block diagram
 
@@ -23,34 +23,51 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a clean clone of commit 74b05c2, 2026-12-23 from 07:38 to 08:11 UTC, which ended SIGNOFF OPEN (call it the CI run). Every figure is on the schematic, with estimated wire loads; no block is drawn yet. Where a row has mismatch samples, the tt column gives the worst of its samples at tt. A second `.ci/run` on a clean clone of commit 7636d63, after the bench scripts were tidied, ran from 08:29 to 09:01 UTC (31.3 minutes) and gave the same values in every row, digit for digit.
+The figures below come from `.ci/run` on a clean clone of commit 9600da3 with an empty HOME, 2026-12-23 from 18:27 to 19:43 UTC (75.2 minutes on 8 cores, call it the CI run). Its whole-circuit configuration ended SIGNOFF OPEN with every failure on the pending list. Its array configuration ended SIGNOFF FAIL, because the map bench printed the same figures at every corner without saying that no corner bears on it; commit 3d9feaf mends that, and `signoff run -j 1 signoff/unit_array.toml` on a clean clone of 3d9feaf (19:15 to 19:39 UTC, call it the array run) ended SIGNOFF OPEN. The rows of the array come from the array run and all others from the CI run.
 
-| Row | Limit | tt | Worst, where | Status |
-|---|---|---|---|---|
-| inl | at most 0.5 LSB | 0.0172 | 0.0225, ss_cold | met |
-| inl_mismatch | at most 0.5 LSB | 0.123 | 0.123, tt sample 4 | met |
-| dnl | at most 0.25 LSB | 0.0035 | 0.0057, ss_cold | met |
-| dnl_mismatch | at most 0.25 LSB | 0.0275 | 0.0275, tt sample 4 | met |
-| span | 582 to 618 mV | 599.87 | 599.82, ss_cold | met |
-| settling | at most 0.5 LSB | 0.0140 | 0.0383, ss_cold | met |
-| ramp_typical | at most 0.5 LSB | 0.0028 | 0.0028, tt | met |
-| ramp_corners | at most 0.5 LSB | 0.0028 | 0.0219, ss_cold | met |
-| power | at most 2.2 mW | 1.627 | 1.627, tt only | met |
-| start_trimmed | at most 1 LSB | 0.488 | 0.488, tt sample 4 | met |
-| start_drift (stretch) | at most 2 LSB | 0.035 | 0.067, ff_hot sample 4 | met |
-| noise (.noise estimate) | at most 0.47 mV | 0.133 | 0.142, ff_hot | met |
-| vtoi_stability | at least 45 deg | 80.5 | 79.3, ss_cold | met |
-| buffer_stability | at least 45 deg | 62.5 | 59.6, ff_hot | met |
-| startup | at most 1 % | 0.0085 | 0.0125, ss_cold | met |
-| model_agreement, model_yield | | | | pending, the model is not built yet |
-| logic_bench, logic_reset | | | | pending, not built yet |
-| flow_violations, flow_setup_slack, flow_hold_slack | | | | pending, not built yet |
+Every whole-circuit figure is on the extracted array (capacitance only) with the other blocks as schematics with estimated wire loads outside the array; signoff labels such a mixed netlist "schematic". The array's rows are on its extraction with resistance. Where a row has mismatch samples, the tt column gives the worst of its samples at tt.
 
-The power at tt is 1.485 mW of analog supply over the full ramp and 0.142 mW for the logic. The logic's figure is OpenSTA's report_power on the synthesised netlist with the kit's typical Liberty and the switching activity of an RTL run through the ramp bench's own sequence; it has no clock tree or wires yet. The retrace settles within half an LSB of the start in 178 ns at tt and 221 ns at ss_cold, inside the four-clock hold of 400 ns. Noise is a .noise estimate of the circuit held at code 128, because ngspice has no periodic noise analysis.
+| Row | Limit | tt | Worst, where | Netlist | Status |
+|---|---|---|---|---|---|
+| inl | at most 0.5 LSB | 0.0181 | 0.0225, ss_cold | extracted array | met |
+| inl_mismatch | at most 0.5 LSB | 0.138 | 0.138, tt sample 8 | extracted array | met |
+| dnl | at most 0.25 LSB | 0.0079 | 0.0091, ss_cold | extracted array | met |
+| dnl_mismatch | at most 0.25 LSB | 0.0249 | 0.0249, tt sample 7 | extracted array | met |
+| span | 582 to 618 mV | 599.76 | 599.49, ss_cold | extracted array | met |
+| span_mismatch (the project's own) | 582 to 618 mV | 597.8 | 597.8, tt sample 5 | extracted array | met |
+| settling | at most 0.5 LSB | 0.0699 | 0.0793, ss_cold | extracted array | met |
+| ramp_typical | at most 0.5 LSB | 0.0069 | 0.0069, tt | extracted array | met |
+| ramp_corners | at most 0.5 LSB | 0.0069 | 0.0222, ss_cold | extracted array | met |
+| power | at most 2.2 mW | 1.624 | 1.624, tt only | extracted array | met |
+| start_trimmed | at most 1 LSB | 0.460 | 0.503, ss_cold sample 5 | extracted array | met |
+| start_drift (stretch) | at most 2 LSB | 0.058 | 0.079, ss_cold sample 3 | extracted array | met |
+| noise (.noise estimate) | at most 0.47 mV | 0.123 | 0.132, ff_hot | extracted array | met |
+| vtoi_stability | at least 45 deg | 66.4 | 60.6, ff_hot | extracted array | met |
+| buffer_stability | at least 45 deg | 62.7 | 59.8, ff_hot | extracted array | met |
+| startup | at most 1 % | 0.032 | 0.072, ss_cold | extracted array | met |
+| array_inl | at most 0.5 LSB | | | array with resistance | pending, its sweep needs about 75 CPU-minutes a corner |
+| array_gradient_x (the project's own) | at most 0.1 LSB | 0.0073 | corner-free | array with resistance | met |
+| array_gradient_y (the project's own) | at most 0.1 LSB | 0.0054 | corner-free | array with resistance | met |
+| array_coupling (the project's own) | at most 2.5 fF | 1.54 | corner-free | array with resistance | met |
+| model_agreement, model_yield | | | | | pending, the model is not built yet |
+| logic_bench, logic_reset | | | | | pending, not built yet |
+| flow_violations, flow_setup_slack, flow_hold_slack | | | | | pending, not built yet |
+
+The array's DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 3,200 devices and 266 ports. Both planted faults were caught: miller_amp's compensation on the mirror's diode node fails vtoi_stability, and the ramp rows filled in row order fail array_gradient_y (0.318 LSB in a run on a copy).
+
+The power at tt is 1.482 mW of analog supply over the full ramp and 0.142 mW for the logic. The logic's figure is OpenSTA's report_power on the synthesised netlist with the kit's typical Liberty and the switching activity of an RTL run through the ramp bench's own sequence; it has no clock tree or wires yet. The retrace settles within half an LSB of the start in 181 ns at tt and 224 ns at ss_cold, inside the four-clock hold of 400 ns. Settling is judged as the worst error from 60 ns after each edge to the next edge. Noise is a .noise estimate of the circuit held at code 128, because ngspice has no periodic noise analysis.
 
 ![far end of the ramp at tt](doc/plots/ramp_far_end.png)
 
-The plot is drawn by scripts/plot_ramp.py from the ramp bench's tt run in the CI run, with its four segments laid end to end. `make ramp` draws the same plot from a fresh run.
+The plot is drawn by scripts/plot_ramp.py from the ramp bench's tt run in the CI run, on the extracted array, with its four segments laid end to end. `make ramp` draws the same plot from a fresh run.
+
+## Drawn array
+
+unit_array, the current-source array, is drawn by layout/unit_array.tcl, a short Magic script that places the kit's device generators and paints the wiring (`make layout`, about 2 s). The core holds 25 rows of 16 sites of 19.0 um by 13.4 um inside one ring of dummy sites, 342.0 um by 376.8 um (128,866 um2) with its buses. Rows 0, 3, ..., 24 hold the 112 fixed units, the 31 trim units and one spare, and the other 16 rows hold the 255 ramp units and the second spare. Units 2j and 2j+1 sit on sites point-symmetric about the centre, so a linear gradient cancels after every pair. vbp and vcp run as grids on metal2 and metal4, shielded by vdd from every unit_on and trim line and from out. The layer plan and the failures met on the way are in the note "Array layout".
+
+![the drawn array](doc/plots/unit_array.png)
+
+signoff/unit_array.toml judges the array alone, extracted with resistance: DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen (the 608 dummy devices are dropped as shorted), the array's INL into its matched load, and rows of the project's own on the drawn site map. The bench `array_map` follows each unit_on line through the extracted netlist to the position of its unit source, checks that every line reaches exactly one site, and prints the INL that a 1 % linear gradient along each axis adds to that map, together with the extracted coupling to vbp. signoff/loud.toml gives unit_array its layout key with capacitance only, so every bench of the whole circuit simulates the extracted array. The plot is drawn by scripts/plot_layout.py from the built GDS.
 
 ## The unit-element ratio
 
@@ -87,34 +104,32 @@ Two commands set up a fresh machine and run everything:
     make ramp     # the whole ramp at typical; writes doc/plots/ramp_far_end.png
     make test     # the tests, then signoff run on every configuration in signoff/
 
-Both install the Python packages of requirements.txt and build the logic from source (Icarus Verilog, and Yosys for the power estimate). They need ngspice with d_cosim and Icarus support, Yosys, OpenSTA, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification from the project's benches, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which also lists the parts not built yet. CI runs `.ci/run`, which installs what is missing and runs `make test`.
+Both install the Python packages of requirements.txt, build the logic from source (Icarus Verilog, and Yosys for the power estimate) and draw the array (`make layout`, Magic). They need ngspice with d_cosim and Icarus support, Yosys, OpenSTA, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification from the project's benches, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which also lists the parts not built yet. CI runs `.ci/run`, which installs what is missing and runs `make test`.
 
 ## Benches
 
-Every row of the specification has its bench in signoff/loud.toml, and every bench runs the whole circuit: loud_ramp with its column load, vref through 100 ohm, the code and trim pins through a real source impedance. The CPU time of one run, as measured in the CI run named under Results, is:
+Every row of the specification has its bench in signoff/loud.toml, and every bench there runs the whole circuit: loud_ramp with its column load, vref through 100 ohm, the code and trim pins through a real source impedance, and the extracted array. signoff/unit_array.toml holds the array's own benches. The CPU of one run in the CI run, from the benches' own cpu_minutes where they print it, is:
 
-| Bench | Simulations a run | CPU a run (min), tt / ss_cold / ff_hot | Runs in CI |
+| Bench | Simulations a run | CPU a run (min) | Runs in CI |
 |---|---|---|---|
-| ramp | 6, two at a time | 30.4 / 29.9 / 28.7 | 3 |
-| static | 2, side by side | 13.0 / 12.3 / 11.6, samples 11.5 to 12.8 | 11 |
-| trim | 1, in pipe mode | 1.1 to 1.4 a sample | 15 |
-| stab_buffer | 1 | 1.1 / 1.1 / 1.2 | 3 |
-| stab_vtoi | 1 | 1.2 / 1.1 / 1.0 | 3 |
-| noise | 1 | 0.8 / 0.8 / 0.7 | 3 |
-| startup | 1 | 0.6 / 0.6 / 0.5 | 3 |
+| ramp | 6, two at a time | 56.1 / 54.9 / 52.3 at tt / ss_cold / ff_hot | 3 |
+| static | 2, side by side | 23.9 / 21.9 / 20.9 at tt / ss_cold / ff_hot, 20.3 to 23.3 for the samples | 11 |
+| trim | 1, in pipe mode | not printed; about 2 a sample from the process times seen during the run | 15 |
+| stab_buffer, stab_vtoi, noise, startup | 1 | not printed; about 1 each on the schematic array in the first CI run | 3 each |
+| array_map | none, reads the netlist | seconds | 1 |
+| array | 1 | stopped at its 5-minute limit (15 with signoff's patience), about 75 needed | 3 |
 
-The ramp and static figures are the benches' own cpu_minutes (the CPU of their ngspice runs); the others were sampled from the running ngspice processes every 5 s. The CI run took 33.5 minutes of wall time on 8 cores, of which signoff's spec check took 2004 s, and about 260 CPU-minutes of ngspice.
-
-The ramp bench is the longest. A 25-step slice from reset, timed at ss_cold before the bench was fixed, took 321 s of CPU for its transient, which put an unbroken ramp near 43 minutes a corner. The ramp therefore runs in four overlapping segments, the later ones with the count preset through the d_cosim wrapper, and it gives the same figures as one unbroken run at tt within 0.002 LSB. Each ngspice run of the whole circuit holds about 1.8 GB, so the static and ramp benches run two simulations at a time and CI runs signoff with five jobs.
+The CI run took 75.2 minutes of wall time on 8 cores, over the 60 minutes aimed at; the whole circuit's spec check took 4318 s. On the drawn array each whole-circuit simulation is about 1.6 times slower and holds about 2.2 GB, so signoff runs the whole circuit with four jobs and the array's configuration beside it with one (the note "CPU of the whole circuit on the drawn array"). The ramp runs in four overlapping segments, the later ones with the count preset through the d_cosim wrapper; on the schematic array it gave the same figures as one unbroken run at tt within 0.002 LSB, and that comparison has not been repeated on the extracted array.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a block; unit_array and loud_ramp are generated by scripts/ |
+| layout/ | the Magic script that draws unit_array |
 | rtl/ | loud_logic and its d_cosim wrapper |
 | benches/ | ngspice decks, generated bench parts and the activity bench of the logic |
 | loud/ | measurements, bench scripts and the trim procedure |
 | signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
+| tests/ | tests of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the design review table and notes on design failures met on the way |
