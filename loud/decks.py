@@ -59,31 +59,20 @@ xcolumns out far column_load
 
 
 def staircase_deck(header, netlist, first, last, probes):
-    """Codes first to last of the whole circuit, each held STATIC_HOLD, from an operating point at the first.
+    """Codes first to last, each held STATIC_HOLD, from an operating point at the first.
 
     Writes the probes to levels.txt with wrdata.
     """
-    title = f"LOUD settled levels of codes {first} to {last}, slow staircase"
-    return settled_staircase(title, whole_circuit(header, netlist), range(first, last + 1), probes)
-
-
-def settled_staircase(title, circuit, codes, probes):
-    """A deck that drives the unit_on lines of circuit through the codes in order.
-
-    Each code is held STATIC_HOLD, from an operating point at the first, and
-    the probes go to levels.txt with wrdata.
-    """
-    codes = list(codes)
-    points = [f"0 {codes[0]}"]
-    for index in range(1, len(codes)):
+    points = [f"0 {first}"]
+    for index, code in enumerate(range(first + 1, last + 1), 1):
         start = index * STATIC_HOLD
-        points.append(f"{start * 1e9:.6g}n {codes[index - 1]} {(start + STATIC_EDGE) * 1e9:.6g}n {codes[index]}")
+        points.append(f"{start * 1e9:.6g}n {code - 1} {(start + STATIC_EDGE) * 1e9:.6g}n {code}")
     staircase = "\n".join("+ " + point for point in points)
     units = " ".join(f"unit_on{k}" for k in range(RAMP_UNITS))
-    stop = len(codes) * STATIC_HOLD
+    stop = (last - first + 1) * STATIC_HOLD
     saved = " ".join(probes)
-    return f"""{title}
-{circuit}
+    return f"""LOUD settled levels of codes {first} to {last}, slow staircase
+{whole_circuit(header, netlist)}
 .include {ROOT}/benches/parts/code_drive.spice
 vstaircase code 0 pwl(
 {staircase}
@@ -105,13 +94,8 @@ wrdata levels.txt {saved}
 
 def read_staircase(folder, first, last, count):
     """Settled level of each code of a staircase run, one array for each of its count probes."""
-    return read_levels(folder, last - first + 1, count)
-
-
-def read_levels(folder, codes, count):
-    """Settled level of each of the codes of a staircase run, one array for each of its count probes."""
     time, waves = read_vectors(folder / "levels.txt", count)
-    return [hold_levels(time, wave, STATIC_HOLD, STATIC_SAMPLE, codes) for wave in waves]
+    return [hold_levels(time, wave, STATIC_HOLD, STATIC_SAMPLE, last - first + 1) for wave in waves]
 
 
 def simulate(folder, text):
