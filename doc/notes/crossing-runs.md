@@ -31,7 +31,7 @@ Every block still works there. The array's cascode keeps 45 mV of margin at the 
 
 ## Passives against transistors
 
-The four corners were run on 2026-12-23 from 17:05 UTC with `signoff sim benches/blocks.toml cell amp vtoi dac buffer --corner ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot --samples 0 -j 1`, after miller_amp was resized. The buffer runs and two dac runs had not finished when this note was written. The figures that had:
+The four corners were run on 2026-12-23 from 17:05 UTC with `signoff sim benches/blocks.toml cell amp vtoi dac buffer --corner ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot --samples 0 -j 1`, after miller_amp was resized. That run left the buffer bench and the dac bench at three corners unfinished, and both benches were run again on their own as described below. The figures of the first run, with the dac spans of the later runs:
 
 | Bench | Figure | ss_rclow_cold | ss_rclow_hot | ff_rchigh_cold | ff_rchigh_hot |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The four corners were run on 2026-12-23 from 17:05 UTC with `signoff sim benches
 | vtoi | reference error (%) | -0.081 | -0.038 | -0.058 | -0.026 |
 | vtoi | reference source margin (mV) | 132.9 | 116.4 | 291.6 | 278.5 |
 | vtoi | array cascode margin, top code (mV) | 186.4 | 150.4 | 110.2 | 70.3 |
-| dac | span on the bench's fixed bias (mV) | 501.2 | not finished | not finished | not finished |
+| dac | span on the bench's fixed bias (mV) | 501.2 | 524.5 | 679.6 | 710.8 |
 
 The buffer bench was run again on its own at the four corners on 2026-12-23 at 17:41 UTC with `signoff sim benches/blocks.toml buffer -j 3 --corner ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot --samples 0` (34 s of wall time).
 
@@ -55,7 +55,21 @@ The buffer bench was run again on its own at the four corners on 2026-12-23 at 1
 | retrace (ns) | 169 | 168 | 173 | 183 |
 | supply current (uA) | 177 | 182 | 178 | 183 |
 
-The dac bench biases the array from fixed sources, without vtoi's loop, so its span follows the sheet resistance and is no sign of a fault; it has not been compared with the whole circuit at this corner. The unit's output resistance is under the 1 Gohm of the INL budget at 85 C (0.89 Gohm with ss transistors).
+The dac bench was run again one corner at a time on 2026-12-23 at commit 753cfd8, with `signoff sim benches/blocks.toml dac --corner CORNER --samples 0 --out build/cross_CORNER`. The ss_rclow_hot and ff_rchigh_cold runs started together at 21:46 UTC, ff_rchigh_hot at 21:58 UTC, and ss_rclow_cold was repeated at 22:10 UTC for its sweep. A run at tt at 21:40 UTC is the reference. Every run finished without an error. The INL is read from the sweep that the bench writes, against a line through codes 0 and 255. The times are those of the whole command, and the two runs that started together shared the machine with each other.
+
+| Figure | tt | ss_rclow_cold | ss_rclow_hot | ff_rchigh_cold | ff_rchigh_hot |
+|---|---|---|---|---|---|
+| code 0 (mV) | 301.23 | 251.57 | 263.28 | 341.21 | 357.10 |
+| code 255 (mV) | 901.29 | 752.73 | 787.75 | 1020.8 | 1067.9 |
+| span (mV) | 600.06 | 501.16 | 524.47 | 679.62 | 710.84 |
+| INL, worst code (LSB) | 0.006 | 0.003 | 0.007 | 0.025 | 0.130 at code 199 |
+| dynamic gmin steppings in the log | 80 | 101 | 71 | 256 | 34 |
+| wall time (min:s) | 4:48 | 7:19 | 6:04 | 13:00 | 3:21 |
+| CPU time (s) | 289 | 436 | 365 | 782 | 202 |
+
+The first command left no log of its dac runs, so why they did not finish was not seen. Run alone, the sweep falls back to dynamic gmin stepping at many codes, as the note on the static code sweep describes for the DAC without rshunt. At ff_rchigh_cold the log holds one gmin stepping for each of the 256 points, so that corner takes 13 minutes, about 2.7 times the CPU of tt. No log holds a singular matrix, a time-step or an error message, and the deck was not changed.
+
+The dac bench biases the array from fixed sources, without vtoi's loop, so its span follows the sheet resistance and is no sign of a fault; it has not been compared with the whole circuit at these corners. With high resistance the output reaches 1.07 V at code 255, above the 0.94 V that out_dac reaches in the vtoi bench at the top code, and the codes above 0.94 V compress. Up to 0.94 V (code 209 at ff_rchigh_hot) the INL of that sweep is 0.017 LSB. The array's cascode keeps 70 mV of margin at 0.94 V in the vtoi bench at ff_rchigh_hot, so the array still works there. Every block still works at the four corners. The unit's output resistance is under the 1 Gohm of the INL budget at 85 C (0.89 Gohm with ss transistors).
 
 ## Static sweep at ff_hot under mismatch
 
