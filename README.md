@@ -119,7 +119,7 @@ Every row of the specification has its bench in signoff/loud.toml, and every ben
 | array_map | none, reads the netlist | seconds | 1 |
 | array | 1 | stopped at its 5-minute limit (15 with signoff's patience), about 75 needed | 3 |
 
-The CI run took 75.2 minutes of wall time on 8 cores, over the 60 minutes aimed at; the whole circuit's spec check took 4318 s. On the drawn array each whole-circuit simulation is about 1.6 times slower and holds about 2.2 GB, so signoff runs the whole circuit with four jobs and the array's configuration beside it with one (the note "CPU of the whole circuit on the drawn array"). The ramp runs in four overlapping segments, the later ones with the count preset through the d_cosim wrapper; on the schematic array it gave the same figures as one unbroken run at tt within 0.002 LSB, and that comparison has not been repeated on the extracted array.
+The CI run took 75.2 minutes of wall time on 8 cores, over the 60 minutes aimed at; the whole circuit's spec check took 4318 s. On the drawn array each whole-circuit simulation is about 1.6 times slower and holds about 2.2 GB, so signoff runs the whole circuit with four jobs and the array's configuration beside it with one (the note "CPU of the whole circuit on the drawn array"). The ramp runs in four overlapping segments, the later ones with the count preset through the d_cosim wrapper; on the schematic array it gave the same figures as one unbroken run at tt within 0.002 LSB. On the extracted array its settling error at tt reads 0.070 LSB against 0.035 LSB for one unbroken run, because the preset segments start with a kick on vbp_array that has not settled by their first judged code (the note "Ramp bench: CPU time and segments").
 
 ## Layout of the repository
 

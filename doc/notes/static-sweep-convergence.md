@@ -27,3 +27,15 @@ The comparison with .op was repeated once at tt, outside CI, at codes 127, 128 a
 | 255 | 0.9008330 | 0.9008637 | -30.7 | -0.013 |
 
 Code 128 starts the second staircase from its own operating point, so it agrees exactly. Code 127, after 127 holds, agrees within the 2 uV seen near code 0. Code 255 reads 31 uV low, 0.013 LSB, after 127 holds of 300 ns (38 us). V(vbp_array) in the .op is the same at every code, so the shortfall is consistent with the slow settling of vbp_array behind its 100 kohm filter, which this comparison did not separate from the other slow nodes. It is about 3 % of the INL budget.
+
+## On the drawn array
+
+The same comparison was repeated at tt on 2026-12-23 with unit_array extracted with capacitance only, as signoff/loud.toml now simulates it (commit 753cfd8, after `make rtl layout`). The staircase levels came from `signoff sim signoff/loud.toml static --corner tt --samples 0 --out build/static_tt`, which took 19.3 CPU-minutes (575 s and 584 s for its two staircases) and 10.3 minutes of wall time beside other simulations. The operating points came from `python3 scripts/op_levels.py build/static_tt/spec/static/tt 127 128 255`, which writes one deck a code from whole_circuit() with that run's header and netlist, holds the code drive at the code with a DC source, and keeps the staircase's options (klu, rshunt=1e12, reltol=1e-4). Each .op took 24 s to 34 s of CPU.
+
+| Code | Staircase, far end (V) | .op, far end (V) | Difference (uV) | Difference (LSB) |
+|---|---|---|---|---|
+| 127 | 0.5998462 | 0.5998276 | 18.6 | 0.0079 |
+| 128 | 0.6021796 | 0.6021796 | 0.00 | 0.00000 |
+| 255 | 0.9008663 | 0.9008637 | 2.6 | 0.0011 |
+
+Both far codes agree within 0.01 LSB, as on the schematic. The .op levels are those of the schematic array to 0.1 uV, because the extraction adds only capacitance. The staircase levels are not: they read 20.7 uV higher at code 127 and 33.3 uV higher at code 255 than the schematic's, so the staircase now sits above the .op instead of below it. At the DAC output (v(xdut.out_dac)) the staircase reads 23.0 uV above the .op at code 127 and 2.8 uV below it at code 255, so the shift at code 127 lies in the DAC and not in the buffer. A high reading is what a vbp_array held low by the charge coupled in at each code's edge would give, as the ramp bench shows for a preset (the note "Ramp bench: CPU time and segments", section "On the drawn array"), but this comparison did not separate vbp_array from the other slow nodes.
