@@ -1,9 +1,9 @@
 PYTHON ?= python3
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL := rtl/loud_logic.sv
-# each ngspice run of the whole circuit on the drawn array holds about 2.2 GB, and the static and
-# ramp benches run two at a time, so the whole circuit gets four jobs and the array alone one
-SIGNOFF_JOBS ?= 4
+# each ngspice run of the whole circuit on the drawn array holds about 1.8 GB, and the static and
+# ramp benches run two at a time, so the whole circuit gets five jobs and the array alone one
+SIGNOFF_JOBS ?= 5
 ARRAY_JOBS ?= 1
 
 .PHONY: all setup rtl netlists layout test ramp signoff lock clean

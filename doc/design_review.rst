@@ -211,3 +211,25 @@ hand. Rows 12 to 22 came from that reading; rows 23 to 25 were met while buildin
        the INL budget, and the buffer's offset change reaches 0.23 LSB in one sample against its
        0.10 LSB share (pending).
      - The note on the crossing runs.
+   * - 26
+     - The array bench's .dc on the array extracted with resistance cannot finish in CI.
+     - KLU's factor of the extracted matrix fills in 3.15 to 4.0 million entries, so a corner needs
+       about 75 CPU-minutes.
+     - The sweep runs on a copy reduced for operating points: nets without channel current become
+       one node, the current path keeps its resistors with dangling, series and parallel pieces
+       reduced exactly, and capacitors and shorted dummies are left out. About 5 CPU-minutes a
+       corner at tt.
+     - array_inl at every corner; the reduction's tests; the note on the array bench.
+   * - 27
+     - The array's operating point has a false solution.
+     - At ss_cold the .dc converged with vbias and vbp near -145 kV, where the sources are fully on
+       and the cascodes alone set the currents, and printed an INL of 108 LSB.
+     - A node set of 0.5 V on vbias and vbp starts the operating point near the bias.
+     - The array bench fails when out or vbp leaves the supply.
+   * - 28
+     - The dummies of the drawn array cost CPU in every whole-circuit run.
+     - The 688 shorted transistors of the ring were 15 % of a static run's CPU.
+     - The static, ramp and trim benches simulate signoff's netlist without transistors whose pins
+       are all on one node.
+     - The same levels to the last digit on a 16-code slice; the note on the CPU of the whole
+       circuit on the drawn array.

@@ -1,7 +1,8 @@
 """The drawn unit array alone into its matched load: INL at every eighth code, the drawn site map and its coupling to vbp.
 
 The gate line vbp is biased through vtoi's 100 kohm filter from its 15 reference
-units diode-connected on a bench current, and the codes run as one .dc sweep.
+units diode-connected on a bench current, and the codes run as one .dc sweep on the
+extracted array reduced for operating points (loud.dcreduce).
 """
 
 import os
@@ -12,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from loud import CODES
+from loud import dcreduce
 from loud.decks import ROOT, TRIM_NOMINAL, port_lines, simulate
 from loud.linearity import endpoint_fit, worst
 from loud.sitemap import NetlistError, bowl, coupling, linear_gradient, net_coupling, read_netlist, site_map, worst_inl
@@ -21,11 +23,14 @@ ARRAY_CODES = list(range(0, CODES, 8)) + [CODES - 1]
 PROBES = ["v(out)", "v(vbp)"]
 
 
-def array_circuit(header, netlist):
+def defines_unit_cell(netlist):
+    return bool(re.search(r"^\s*\.subckt\s+unit_cell\s", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE))
+
+
+def array_circuit(header, netlist, unit_cell_defined):
     """The array on a loop-free bias, matched_resistors on out, and the unit_on lines driven by code."""
     # the netlist carries unit_cell when unit_cell is a listed cell, and the reference units need it
-    defined = re.search(r"^\s*\.subckt\s+unit_cell\s", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE)
-    unit_cell = "" if defined else f".include {ROOT}/cells/unit_cell.spice"
+    unit_cell = "" if unit_cell_defined else f".include {ROOT}/cells/unit_cell.spice"
     register_wires = "\n".join(f"cwire_unit{k} unit_on{k} 0 20f" for k in range(CODES - 1))
     units = " ".join(f"unit_on{k}" for k in range(CODES - 1))
     return f"""* supply
@@ -67,6 +72,9 @@ def sweep_deck(title, circuit, probes):
     saved = " ".join(probes)
     return f"""{title}
 {circuit}
+* The operating point also solves with vbias and vbp near -145 kV (seen at ss_cold): the sources
+* are then fully on and the cascodes alone set the currents, and no model clamps a gate line.
+.nodeset v(vbias)=0.5 v(vbp)=0.5
 .option klu rshunt=1e12 reltol=1e-4
 
 .control
@@ -77,6 +85,12 @@ wrdata levels.txt {saved}
 .endc
 .end
 """
+
+
+def inside_supply(waves, vdd):
+    for name, wave in waves.items():
+        if not np.all((wave > 0) & (wave < vdd)):
+            raise SystemExit(f"array: v({name}) leaves the supply, so the sweep holds a false operating point")
 
 
 def drawn_map(netlist):
@@ -107,14 +121,28 @@ def main():
             figure(name, value)
         return
 
+    # a schematic netlist defines unit_cell and has no wiring to reduce
+    schematic = defines_unit_cell(netlist)
+    if not schematic:
+        try:
+            extracted = dcreduce.read(netlist)
+            reduced = dcreduce.reduce(extracted)
+        except dcreduce.NetlistError as error:
+            raise SystemExit(f"array: reduction of the extracted netlist: {error}")
+        netlist = run / "unit_array_dc.spice"
+        with open(netlist, "w") as out:
+            dcreduce.write(extracted, *reduced, out)
+        figure("dc_resistors", len(reduced[1]))
+
     title = "LOUD unit array alone, operating point of every eighth code and code 255"
-    simulate(run / "levels", sweep_deck(title, array_circuit(header, netlist), PROBES))
+    simulate(run / "levels", sweep_deck(title, array_circuit(header, netlist, schematic), PROBES))
     times = os.times()
     figure("cpu_minutes", (times.children_user + times.children_system) / 60)
 
     steps, (out, vbp) = read_vectors(run / "levels" / "levels.txt", len(PROBES))
     if not np.array_equal(steps, np.arange(len(ARRAY_CODES))):
         raise SystemExit("array: the sweep did not reach every code")
+    inside_supply({"out": out, "vbp": vbp}, float(os.environ["SIGNOFF_VDD"]))
     lsb, inl, _ = endpoint_fit(out, np.array(ARRAY_CODES))
     figure("inl_lsb", abs(worst(inl)))
     figure("inl_code", float(ARRAY_CODES[int(np.argmax(np.abs(inl)))]))

@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from loud import LSB
-from loud.decks import HALVES, RAMP_UNITS, ROOT, read_staircase, simulate_all, staircase_deck, whole_circuit
+from loud.decks import HALVES, RAMP_UNITS, ROOT, active_netlist, read_staircase, simulate_all, staircase_deck, whole_circuit
 from loud.logic_power import logic_power_mw
 from loud.steps import rising_edges, sample, settle_errors, settling_time, step_errors
 from loud.waves import figure, read_columns
@@ -89,6 +89,19 @@ def segments(steps):
     return parts
 
 
+def preset_hold(preset):
+    """Switches that hold the preset count's units high through the operating point, until the register drives them."""
+    lines = [
+        "* d_cosim's outputs are still low when ngspice solves the operating point, and",
+        "* up to 184 units switching on together at the start kick vbp_array, which recovers over tens of us",
+        "vhold hold 0 pwl(0 1 5n 1 5.5n 0)",
+        "vhold_level hold_level 0 {dvdd}",
+        ".model hold_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e12)",
+    ]
+    lines += [f"shold{k} hold_level unit_on{k} hold 0 hold_switch" for k in range(preset)]
+    return lines
+
+
 def ramp_deck(header, netlist, segment):
     fall, rise, stop = segment.timeline()
     if fall is None:
@@ -130,6 +143,8 @@ def ramp_deck(header, netlist, segment):
     for name in outputs:
         lines.append(f"a{name} [{name}_d] [{name}_pin] register_pin")
         lines.append(f"r{name} {name}_pin {name} 200")
+    if segment.preset is not None:
+        lines += preset_hold(segment.preset)
     lines.append("* column memories' code inputs")
     lines += [f"c{name} {name} 0 50f" for name in outputs[RAMP_UNITS:]]
     codes = " ".join(f"v(code{bit})" for bit in range(8))
@@ -224,7 +239,7 @@ def main():
 
     run = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    netlist = active_netlist(run)
     vdd = float(os.environ["SIGNOFF_VDD"])
     dvdd = float(os.environ["SIGNOFF_DVDD"])
     if not LOGIC.is_file():

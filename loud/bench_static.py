@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from loud import CODES
-from loud.decks import HALVES, read_staircase, simulate_all, staircase_deck
+from loud.decks import HALVES, active_netlist, read_staircase, simulate_all, staircase_deck
 from loud.linearity import endpoint_fit, worst
 from loud.waves import figure
 
@@ -20,7 +20,7 @@ PROBES = ["v(far)", "v(xdut.out_dac)"]
 def main():
     run = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    netlist = active_netlist(run)
 
     simulate_all({run / f"codes{first}": staircase_deck(header, netlist, first, last, PROBES) for first, last in HALVES})
     times = os.times()

@@ -9,7 +9,7 @@ from time import monotonic
 import numpy as np
 
 from loud import LSB, START_TARGET
-from loud.decks import RAMP_UNITS, whole_circuit
+from loud.decks import RAMP_UNITS, active_netlist, whole_circuit
 from loud.session import Session, SessionError
 from loud.trim import drift, pin_levels, search
 from loud.waves import figure
@@ -127,9 +127,9 @@ class StartBench:
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+    deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], active_netlist(folder), vdd)
     print(f"corner {os.environ.get('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}, "
           f"header temperature {os.environ.get('SIGNOFF_TEMP')} C; the search runs at {TRIM_TEMP} C", file=sys.stderr)
 

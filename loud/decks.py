@@ -1,5 +1,6 @@
 """Decks of the whole circuit for the command benches, and their runs."""
 
+import os
 import subprocess
 import sys
 import time as clock
@@ -8,7 +9,7 @@ from pathlib import Path
 
 from loud import CODES, STATIC_EDGE, STATIC_HOLD, STATIC_SAMPLE
 from loud.steps import hold_levels
-from loud.waves import read_vectors
+from loud.waves import figure, read_vectors
 
 ROOT = Path(__file__).resolve().parent.parent
 RAMP_UNITS = CODES - 1
@@ -26,6 +27,36 @@ rtrim4 trim_high trim4 1k"""
 
 # each ngspice run of the whole circuit holds about 1.8 GB, most of it the kit's model cards
 SIMULATIONS_AT_ONCE = 2
+
+
+def without_shorted(netlist, copy):
+    """Write netlist to copy less every transistor whose four pins are one node; return how many were left out.
+
+    The drawn array's dummies are extracted that way and only cost load time.
+    """
+    kept = []
+    dropped = 0
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("+") and kept:
+            kept[-1].append(line)
+        else:
+            kept.append([line])
+    with open(copy, "w") as out:
+        for lines in kept:
+            tokens = " ".join([lines[0]] + [line[1:] for line in lines[1:]]).split()
+            pins = [token for token in tokens[1:] if "=" not in token]
+            if tokens and tokens[0][0] in "xX" and len(pins) == 5 and "fet" in pins[4].lower() and len(set(pins[:4])) == 1:
+                dropped += 1
+                continue
+            out.write("\n".join(lines) + "\n")
+    return dropped
+
+
+def active_netlist(run):
+    """signoff's netlist without its shorted transistors, in the run's folder."""
+    netlist = run / "cells_active.spice"
+    figure("shorted_transistors", without_shorted(os.environ["SIGNOFF_NETLIST"], netlist))
+    return netlist
 
 
 def port_lines():

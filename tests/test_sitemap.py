@@ -163,3 +163,13 @@ def test_spice_numbers(text, value):
 @pytest.mark.parametrize("text, value", [("35575", 35575), ("n120", -120)])
 def test_magic_coordinates(text, value):
     assert magic_coordinate(text) == value
+
+
+def test_sweep_with_a_gate_line_outside_the_supply_fails():
+    from loud.bench_array import inside_supply
+    good = np.array([0.30, 0.45, 0.90])
+    inside_supply({"out": good, "vbp": np.full(3, 0.475)}, 1.8)
+    with pytest.raises(SystemExit, match="v\\(vbp\\) leaves the supply"):
+        inside_supply({"out": good, "vbp": np.array([0.475, -1.449e5, 0.475])}, 1.8)
+    with pytest.raises(SystemExit, match="v\\(out\\) leaves the supply"):
+        inside_supply({"out": np.array([0.3, 1.85, 0.9]), "vbp": np.full(3, 0.475)}, 1.8)

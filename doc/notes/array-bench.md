@@ -32,7 +32,42 @@ A .dc sweep of the 33 codes was tried on the schematic with vtoi's loop and with
 
 On the extracted array with resistance the same sweep is still too slow. The operating point at code 0 took about 9 CPU-minutes and each further code about 2 CPU-minutes, because each iteration still costs one factor of the filled matrix, so a corner would take about 75 CPU-minutes against the 20 allowed. A capacitor adds non-zeros to the matrix even where it stamps nothing, as in a .dc, so the same sweep was run on a copy of the extracted netlist without its capacitors. Its operating point took about 3 CPU-minutes and each further code about 1.3 CPU-minutes, about 45 CPU-minutes a corner, still above the 20 allowed. That run was stopped at code 80, and the bench does not drop the capacitors yet.
 
-In a .dc the resistance of a net that carries no current does not change the levels, and vss (35,897 resistors), vbp (8,977) and vcp (8,084) carry only leakage, while vdd (80,493), out and dump (1,271 each) carry the unit currents. Merging the pieces of the nets without current, and dropping the capacitors, is the next step to measure. A fresh operating point at each code was also tried on the schematic and took about 5 s a code against 1.3 s in the sweep, so it was not carried further.
+In a .dc the resistance of a net that carries no current does not change the levels, and vss (35,897 resistors), vbp (8,977) and vcp (8,084) carry only leakage, while vdd (80,493), out and dump (1,271 each) carry the unit currents. A fresh operating point at each code was also tried on the schematic and took about 5 s a code against 1.3 s in the sweep, so it was not carried further.
+
+## Reduction for operating points
+
+The bench now sweeps a copy of the extracted array reduced for the .dc by loud/dcreduce.py. The nets on the unit current's path keep their resistors: vdd, out and dump, and the source and cascode nodes of each unit, found by following transistor channels from every source whose gate is on vbp up to the array's ports. Every other net (vss, vbp, vcp, the unit_on and trim lines and each cell's driver nodes) carries no channel current in a .dc, so its pieces become one node. On the kept nets a piece that holds no pin is removed exactly where it dangles, sits in series between two resistors or joins resistors in parallel. The capacitors and the transistors with every pin on one net (the 688 dummies of the ring) are left out.
+
+On the netlist of the drawn array extracted with resistance (`signoff sim signoff/unit_array.toml array_map --corner tt`, 2026-12-23), the reduction read 170,358 resistors, 53,063 capacitors and 3,888 transistors and wrote 107,237 resistors and 3,200 transistors, in about a second. vdd keeps 103,064 resistors on 8,490 pieces, because its extracted mesh is dense (about 12 resistors a node) and only 3,824 of its pieces hold no pin. The figures of ngspice's `rusage all` at tt, the bench's deck with rshunt=1e12, are:
+
+| Figure | Extracted, full | Reduced |
+|---|---|---|
+| circuit equations | 45,128 | 30,213 |
+| fill-in non-zeros | 3,999,449 | 313,586 |
+| iterations, operating point and two codes | 880 | 629 |
+| factor time (s) | 825.9 | 10.0 |
+| analysis time (s) | 891.6 | 34.1 |
+| whole sweep of 33 codes, CPU (min) | about 75, from its first codes | 4.4 |
+
+The fill-in falls by a factor of 13, and a factor takes about 16 ms instead of 0.94 s. Most of the sweep's points still fall back to gmin stepping, which costs about 130 iterations a code.
+
+The two netlists were compared at codes 0, 8 and 16 in the same .dc. The reduced one reads 60.8 uV, 64.6 uV and 68.4 uV lower at the output, a gain error of 2.03e-4 at every code, with V(vbp) 32 uV higher. The cause is rshunt, not the reduction: 1 Tohm from each of the 648 pieces of vbp in the full netlist draws 0.31 nA through vtoi's 100 kohm filter, which lowers vbp by 31 uV. In the reduced netlist vbp is one node and the shunt moves it by 0.8 uV (the same deck without rshunt). A gain error leaves the end-point INL as it is. The same operating point on the full netlist without rshunt was stopped after 49 CPU-minutes in gmin stepping, so the two netlists were not compared without the shunt.
+
+## False operating point at ss_cold
+
+The first run of the reduced sweep at ss_cold printed an INL of 108 LSB. Its operating point had converged, without gmin stepping, with vbias and vbp at about -144.9 kV. There the unit sources are fully on and the cascodes alone set the currents, so the output levels looked plausible (225.6 mV at code 0), and no model clamps a gate line. At code 112 a gmin step moved the sweep onto the right solution (vbp at 0.3607 V) and at code 208 back. A .nodeset of 0.5 V on vbias and vbp starts the operating point near the bias and gives vbp 0.3607 V at code 0, and the bench now fails when out or vbp leaves the supply at any code.
+
+## Extracted results
+
+`signoff sim --out build/array_corners signoff/unit_array.toml array --corner tt,ss_cold,ff_hot -j 3`, 2026-12-23 from 22:43 UTC, on the drawn array extracted with resistance, with the reduction and the node set:
+
+| Corner | INL (LSB) | Worst code | Span (mV) | Start (mV) | CPU (min) |
+|---|---|---|---|---|---|
+| tt | 0.0120 | 152 | 596.92 | 299.68 | 6.5 |
+| ss_cold | 0.0146 | 152 | 596.96 | 299.70 | 11.3 |
+| ff_hot | 0.0102 | 128 | 596.99 | 299.71 | 1.6 |
+
+The CPU includes the load of other simulations on the machine; alone, the tt sweep took 4.4 minutes. Against the schematic's 0.0073 LSB at tt, the drawn array adds about 0.005 LSB, a bow with its peak near the middle code, as the output resistance and the IR drop of vdd and out would give. The span is about 3 mV below the whole circuit's 599.76 mV at tt. The bench's bias has no amplifier loop, and the difference was not traced.
 
 The .dc levels do not agree with the transient staircase within 0.01 LSB. On the schematic at tt the staircase, held 300 ns a code, gave 0.0261 LSB worst at code 144 and the sweep gives 0.0073 LSB. Since the sweep with vtoi's loop agrees with the loop-free one, the difference lies in the staircase itself, most likely a tail that has not settled after 300 ns, and it has not been traced.
 

@@ -9,3 +9,21 @@ A 20-code slice of the same staircase (6 us), run alone on the extracted array w
 ## Decision
 
 The benches were left as they were. The whole circuit keeps capacitance-only extraction, because the array's own configuration, with resistance, already holds the rows that need the drawn resistance, and a resistive extraction of the whole circuit would multiply the matrix's fill-in as it does for the array bench (the note on the array bench). The ramp and static benches got longer time limits (90 and 45 minutes), and signoff runs the whole circuit with four jobs instead of five, because eight whole-circuit simulations at 2.2 GB each then fit in the machine's memory beside the array's configuration, which runs at the same time.
+
+## Shorted dummies left out
+
+The 688 transistors of the dummy ring have every pin on one node in the extraction, so they carry no current and add no charge, but ngspice evaluates them at every iteration. The static, ramp and trim benches now simulate a copy of signoff's netlist without them (loud.decks.without_shorted), and print how many were left out as shorted_transistors.
+
+A 16-code slice of the static staircase (codes 100 to 115, tt, extracted array with capacitance only, 2026-12-23) was run with `rusage all` to measure the gain and to try other settings. Times are user CPU on a shared machine.
+
+| Deck | CPU (s) | Time points, accepted / rejected | Transient iterations | Largest level change against the first deck (LSB) |
+|---|---|---|---|---|
+| as the bench ran it | 97 | 732 / 248 | 3,177 | |
+| without the shorted transistors | 82 | 732 / 248 | 3,177 | 0.00000 |
+| hold of 200 ns instead of 300 ns | 105 | | 3,140 | 0.0046 |
+| edges of 20 ns instead of 1 ns | 112 | | 3,252 | 0.0031 |
+| without the shorted transistors, trtol=25 | 67 | 496 / 108 | 2,025 | 0.021 |
+| without the shorted transistors, method=gear | 104 | 918 / 291 | 3,798 | 0.0030 |
+| without the shorted transistors, bypass=1 | 105 | 853 / 284 | 3,801 | not read |
+
+Leaving the dummies out gives the same levels to the last digit, with 15 % less CPU and 1.81 GB instead of 2.16 GB a run. A shorter hold and slower edges do not save time points, because the points are spent on the settling just after each edge, and trtol=25 saves 18 % more but moves the levels by 0.02 LSB, so neither was taken. With the smaller runs, signoff runs the whole circuit with five jobs: at most ten whole-circuit runs of about 1.8 GB are then in memory, beside the array bench's one of 1.9 GB.
