@@ -61,10 +61,12 @@ is not built yet, the row says so and the item is on the pending list.
      - About 18,500 unknowns for the array; 20 to 65 CPU-minutes a corner against 15 planned.
      - serious
      - A 25-step slice was timed at ss_cold before the ramp bench was fixed; it put an unbroken ramp
-       near 43 minutes a corner, so the ramp runs in four overlapping segments with the count preset
-       by the d_cosim wrapper, two simulations at a time. KLU and 0.5 ns edges.
-     - The CPU time of every bench is recorded in the README; the CI run took 33.5 minutes on 8
-       cores. The segmented ramp at tt agrees with one unbroken run within 0.002 LSB.
+       near 43 minutes a corner, so the ramp ran in four overlapping segments with the count preset
+       by the d_cosim wrapper, two simulations at a time. KLU and 0.5 ns edges. With the default
+       reltol in the ramp and the drawn array's dummies left out, one unbroken run costs no more
+       than the segments, and the ramp is one run again (row 29).
+     - The CPU time of every bench is recorded in the README. On the schematic array the segmented
+       ramp at tt agreed with one unbroken run within 0.002 LSB.
    * - 6
      - code would run one clock ahead of the output.
      - Loading code from the count and unit_on from a retiming register would let every column
@@ -115,8 +117,9 @@ is not built yet, the row says so and the item is on the pending list.
      - moderate
      - unit_on[k] is high exactly when the count is above k. Only the array's placement maps k to
        a symmetric site.
-     - The logic bench, not built yet, must check the full unit_on vector on every cycle, and the
-       layout script must check its site map (both pending).
+     - The logic bench, not built yet, must check the full unit_on vector on every cycle (pending).
+       The array bench array_map reads the drawn site map back from the extracted netlist and
+       checks that every unit_on line reaches exactly one site.
 
 Review of the first landed circuit and of the plan for the drawn array
 ----------------------------------------------------------------------
@@ -148,8 +151,9 @@ hand. Rows 12 to 22 came from that reading; rows 23 to 25 were met while buildin
    * - 14
      - The staircase was compared with .op only at codes 0 to 5.
      - vbp_array settles with a time constant near 7 us, so a slow drift would not show near code 0.
-     - Compared at codes 127, 128 and 255 at tt on the schematic: within 0.013 LSB.
-     - The note on the static sweep's convergence. The comparison on the extracted array is open.
+     - Compared at codes 127, 128 and 255 at tt: within 0.013 LSB on the schematic array and
+       within 0.008 LSB on the extracted array.
+     - The note on the static sweep's convergence.
    * - 15
      - Simulation output was committed under build/ and a note still said FIXME.
      - A clean clone carried a stale run folder.
@@ -233,3 +237,12 @@ hand. Rows 12 to 22 came from that reading; rows 23 to 25 were met while buildin
        are all on one node.
      - The same levels to the last digit on a 16-code slice; the note on the CPU of the whole
        circuit on the drawn array.
+   * - 29
+     - The segmented ramp misjudges settling on the drawn array.
+     - vbp_array carries a slow memory of the ramp: it sags by 15 uV over the first half and sits
+       28 uV high after the retrace. A preset segment starts from an operating point instead, and
+       read up to 0.043 LSB high at tt, or 0.037 LSB low with the preset units held through the
+       operating point.
+     - The ramp runs as one transient from reset through the retrace and 20 steps of a second ramp,
+       beside its two staircases: 43.1 CPU-minutes at tt against 45.3 for the segments.
+     - The note on the ramp bench's CPU time and segments; the bench's tests on a synthetic ramp.

@@ -1,12 +1,12 @@
 """Whole ramp on transistors with its logic, judged at the far end of the columns.
 
 The settled level of every code comes from a slow staircase of the same
-circuit, in two halves. The logic-driven ramp at 10 MHz runs in four
-overlapping segments: the first starts from reset, the others from the
-settled level of a preset count, and the last goes on through the retrace,
-the hold and the first steps of a second ramp. The six simulations run two at
-a time, one thread each, because each ngspice holds about 1.8 GB of the kit's
-models.
+circuit, in two halves. The logic-driven ramp at 10 MHz runs unbroken from
+reset through all 255 steps, the retrace, the hold and the first steps of a
+second ramp, because vbp_array carries a slow memory of the ramp so far (the
+note "Ramp bench: CPU time and segments"). The three simulations run two at a
+time, one thread each, the ramp beside the two staircases in turn, because
+each ngspice holds about 1.8 GB of the kit's models.
 """
 
 import argparse
@@ -35,41 +35,29 @@ SECOND_RAMP_STEPS = 20
 # from reset: the synchroniser takes edges 1 and 2, the hold edges 3 to 5, code 1 is loaded on edge 6
 FIRST_STEP_EDGE = 6
 
-# a preset segment settles at its preset count before the clock starts, then runs OVERLAP
-# steps before the first one that it judges
-PRESETTLE = 1e-6
-OVERLAP = 8
-SEGMENT_FIRST_CODES = (1, 65, 129, 193)
-
 
 @dataclass
-class Segment:
-    name: str
-    preset: int | None       # count loaded before the run, None to start from reset
-    first: int               # first and last ramp codes judged
-    last: int
-    retrace: bool            # goes on through the retrace and a second ramp
+class Ramp:
+    steps: int               # steps of the first ramp, all judged; 255 goes on through the retrace
+
+    @property
+    def retrace(self):
+        return self.steps == TOP
 
     def expected_codes(self):
         """Code loaded by each clock edge."""
-        if self.preset is None:
-            codes = [0] * FIRST_STEP_EDGE + list(range(1, TOP + 1))
-        else:
-            codes = list(range(self.preset + 1, TOP + 1))
+        codes = [0] * FIRST_STEP_EDGE + list(range(1, self.steps + 1))
         if self.retrace:
             codes += [TOP] + [0] * HOLD_CLOCKS + list(range(1, SECOND_RAMP_STEPS + 1))
         return codes
 
-    def first_edge(self):
-        return FIRST_EDGE if self.preset is None else PRESETTLE + FIRST_EDGE
-
     def edge_time(self, index):
-        return self.first_edge() + index * PERIOD
+        return FIRST_EDGE + index * PERIOD
 
     def timeline(self):
         """Run's fall and rise (None when it stays high) and the end of the simulation."""
         codes = self.expected_codes()
-        top = codes.index(self.last)
+        top = codes.index(self.steps)
         if not self.retrace:
             return None, None, self.edge_time(top) + PERIOD
         # run is low at exactly one edge, after the top code has been held for one clock
@@ -77,51 +65,21 @@ class Segment:
         return fall, fall + PERIOD, self.edge_time(top + 2 + HOLD_CLOCKS + SECOND_RAMP_STEPS - 1) + PERIOD
 
 
-def segments(steps):
-    """The ramp's segments; fewer than 255 steps gives one slice from reset, without the retrace."""
-    if steps < TOP:
-        return [Segment("slice", None, 1, steps, False)]
-    bounds = list(SEGMENT_FIRST_CODES) + [TOP + 1]
-    parts = []
-    for index, first in enumerate(SEGMENT_FIRST_CODES):
-        preset = None if first == 1 else first - 1 - OVERLAP
-        parts.append(Segment(f"segment{index}", preset, first, bounds[index + 1] - 1, index == len(SEGMENT_FIRST_CODES) - 1))
-    return parts
-
-
-def preset_hold(preset):
-    """Switches that hold the preset count's units high through the operating point, until the register drives them."""
-    lines = [
-        "* d_cosim's outputs are still low when ngspice solves the operating point, and",
-        "* up to 184 units switching on together at the start kick vbp_array, which recovers over tens of us",
-        "vhold hold 0 pwl(0 1 5n 1 5.5n 0)",
-        "vhold_level hold_level 0 {dvdd}",
-        ".model hold_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e12)",
-    ]
-    lines += [f"shold{k} hold_level unit_on{k} hold 0 hold_switch" for k in range(preset)]
-    return lines
-
-
-def ramp_deck(header, netlist, segment):
-    fall, rise, stop = segment.timeline()
+def ramp_deck(header, netlist, ramp):
+    fall, rise, stop = ramp.timeline()
     if fall is None:
         run_source = "vrun run_source 0 {dvdd}"
     else:
         run_source = (f"vrun run_source 0 pwl(0 {{dvdd}} {fall * 1e9:.6g}n {{dvdd}} {fall * 1e9 + 0.5:.6g}n 0"
                       f" {rise * 1e9:.6g}n 0 {rise * 1e9 + 0.5:.6g}n {{dvdd}})")
-    if segment.preset is None:
-        reset_source = (f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE * 1e9:.6g}n 0"
-                        f" {RESET_RELEASE * 1e9 + 0.5:.6g}n {{dvdd}})")
-        arguments = f'"{LOGIC}"'
-    else:
-        reset_source = "vreset reset_source 0 {dvdd}"
-        arguments = f'"{LOGIC}" "+preset={segment.preset}"'
+    reset_source = (f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE * 1e9:.6g}n 0"
+                    f" {RESET_RELEASE * 1e9 + 0.5:.6g}n {{dvdd}})")
     outputs = [f"unit_on{k}" for k in range(RAMP_UNITS)] + [f"code{bit}" for bit in range(8)]
     lines = [
-        f"LOUD ramp at 10 MHz with its logic, {segment.name}",
+        f"LOUD ramp at 10 MHz with its logic, {ramp.steps} steps",
         whole_circuit(header, netlist),
         "* clock, reset and run through 50 ohm, 0.5 ns edges",
-        f"vclock clock_source 0 pulse(0 {{dvdd}} {segment.first_edge() * 1e9 - 0.25:.6g}n 0.5n 0.5n 49.5n 100n)",
+        f"vclock clock_source 0 pulse(0 {{dvdd}} {FIRST_EDGE * 1e9 - 0.25:.6g}n 0.5n 0.5n 49.5n 100n)",
         "rclock clock_source clk 50",
         "cclock clk 0 20f",
         reset_source,
@@ -134,7 +92,7 @@ def ramp_deck(header, netlist, segment):
         "* logic in Icarus; one threshold, so that no X reaches it",
         ".model threshold adc_bridge(in_low={dvdd/2} in_high={dvdd/2})",
         "aclock [clk rst_n run] [clk_d rst_n_d run_d] threshold",
-        f".model logic d_cosim simulation=\"ivlng\" sim_args=[{arguments}]",
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{LOGIC}\"]",
         "alogic [clk_d rst_n_d run_d] [" + " ".join(f"{name}_d" for name in outputs) + "] logic",
         "",
         "* output register pins, one bridge each, 200 ohm drive",
@@ -143,8 +101,6 @@ def ramp_deck(header, netlist, segment):
     for name in outputs:
         lines.append(f"a{name} [{name}_d] [{name}_pin] register_pin")
         lines.append(f"r{name} {name}_pin {name} 200")
-    if segment.preset is not None:
-        lines += preset_hold(segment.preset)
     lines.append("* column memories' code inputs")
     lines += [f"c{name} {name} 0 50f" for name in outputs[RAMP_UNITS:]]
     codes = " ".join(f"v(code{bit})" for bit in range(8))
@@ -179,14 +135,14 @@ def read_levels(run):
 
 @dataclass
 class Judged:
-    errors: dict        # ramp code or ("start", n) -> settle error in LSB
+    errors: dict        # ramp code or ("second", code) or ("start", ramp) -> settle error in LSB
     samples: dict       # ramp code -> (level at edge + 60 ns, level of the code before, same run)
     retrace_settle: float | None
-    charge: float       # supply charge over the judged steps of the first ramp
+    charge: float       # supply charge over the steps of the first ramp
     span: float         # time that the charge covers
 
 
-def judge_segment(folder, segment, levels, dvdd):
+def judge_ramp(folder, ramp, levels, dvdd):
     table = read_columns(folder / "ramp.txt", 2 * 11)
     time = table[:, 0]
     far, clk, supply = table[:, 1], table[:, 3], table[:, 5]
@@ -196,10 +152,12 @@ def judge_segment(folder, segment, levels, dvdd):
     edges = edges[edges + PERIOD / 2 < time[-1]]
     gray_bits = np.column_stack([sample(time, bits[:, bit], edges + PERIOD / 2) for bit in range(8)]) > dvdd / 2
     codes = gray_to_binary((gray_bits * (1 << np.arange(8))).sum(axis=1))
-    expected = np.array(segment.expected_codes()[:edges.size])
+    expected = np.array(ramp.expected_codes())
+    if codes.size != expected.size:
+        raise SystemExit(f"{folder.name}: {codes.size} clock edges, expected {expected.size}")
     if not np.array_equal(codes, expected):
         wrong = np.nonzero(codes != expected)[0][0]
-        raise SystemExit(f"{segment.name}: edge {wrong} loaded code {codes[wrong]}, expected {expected[wrong]}")
+        raise SystemExit(f"{folder.name}: edge {wrong} loaded code {codes[wrong]}, expected {expected[wrong]}")
 
     at = sample(time, far, edges + JUDGE_DELAY)
     # each step is judged from 60 ns after its edge until the next edge
@@ -215,10 +173,7 @@ def judge_segment(folder, segment, levels, dvdd):
                                                   stop=edges[index + HOLD_CLOCKS])
         if code != before + 1:
             continue
-        key = ("second", code) if second else code
-        if not second and not segment.first <= code <= segment.last:
-            continue
-        judged.errors[key] = errors[index]
+        judged.errors[("second", code) if second else code] = errors[index]
         if code == 1:
             judged.errors[("start", int(second))] = errors[index - 1]
         if not second:
@@ -229,10 +184,18 @@ def judge_segment(folder, segment, levels, dvdd):
     return judged
 
 
+def worst_step(errors):
+    """Key and signed error of the step whose error is largest in magnitude."""
+    if not errors:
+        raise ValueError("no step was judged")
+    key = max(errors, key=lambda key: abs(errors[key]))
+    return key, errors[key]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--steps", type=int, default=TOP,
-                        help="steps of the first ramp; fewer than 255 runs one slice from reset, without the retrace")
+                        help="steps of the first ramp; fewer than 255 stops there, without the retrace")
     args = parser.parse_args()
     if not 2 <= args.steps <= TOP:
         raise SystemExit("--steps must lie between 2 and 255")
@@ -245,9 +208,9 @@ def main():
     if not LOGIC.is_file():
         raise SystemExit(f"{LOGIC} is missing; run make rtl")
 
-    parts = segments(args.steps)
-    # the longest first
-    decks = {run / segment.name: ramp_deck(header, netlist, segment) for segment in reversed(parts)}
+    ramp = Ramp(args.steps)
+    # the ramp, the longest, first
+    decks = {run / "ramp": ramp_deck(header, netlist, ramp)}
     decks.update({run / f"levels{first}": staircase_deck(header, netlist, first, last, ["v(far)"])
                   for first, last in HALVES})
     simulate_all(decks)
@@ -255,17 +218,16 @@ def main():
     figure("cpu_minutes", (times.children_user + times.children_system) / 60)
 
     levels = read_levels(run)
-    results = [judge_segment(run / segment.name, segment, levels, dvdd) for segment in parts]
-    errors = {key: value for result in results for key, value in result.errors.items()}
-    samples = {code: value for result in results for code, value in result.samples.items()}
+    judged = judge_ramp(run / "ramp", ramp, levels, dvdd)
+    errors, samples = judged.errors, judged.samples
     expected_keys = set(range(1, args.steps + 1)) | {("start", 0)}
-    if args.steps == TOP:
+    if ramp.retrace:
         expected_keys |= {("second", code) for code in range(1, SECOND_RAMP_STEPS + 1)} | {("start", 1)}
     if set(errors) != expected_keys:
         raise SystemExit(f"judged {len(errors)} steps, expected {len(expected_keys)}")
 
-    worst = max(errors, key=lambda key: abs(errors[key]))
-    figure("settle_error_lsb", abs(errors[worst]))
+    worst, error = worst_step(errors)
+    figure("settle_error_lsb", abs(error))
     worst_code = worst if not isinstance(worst, tuple) else 0 if worst[0] == "start" else worst[1]
     figure("settle_worst_code", float(worst_code))
     figure("settle_judged_steps", float(len(errors)))
@@ -276,20 +238,18 @@ def main():
     figure("start_mv", 1e3 * levels[0])
     figure("span_mv", 1e3 * (levels[-1] - levels[0]))
 
-    if args.steps == TOP:
-        settle = results[-1].retrace_settle
-        if settle is None:
-            raise SystemExit("no retrace in the last segment")
-        figure("retrace_settle_ns", 1e9 * settle)
-        figure("retrace_margin_ns", 1e9 * (HOLD_CLOCKS * PERIOD - settle))
+    if ramp.retrace:
+        if judged.retrace_settle is None:
+            raise SystemExit("no retrace in the ramp")
+        figure("retrace_settle_ns", 1e9 * judged.retrace_settle)
+        figure("retrace_margin_ns", 1e9 * (HOLD_CLOCKS * PERIOD - judged.retrace_settle))
 
-    analog = 1e3 * vdd * sum(result.charge for result in results) / sum(result.span for result in results)
+    analog = 1e3 * vdd * judged.charge / judged.span
     figure("analog_power_mw", analog)
 
     # the power row holds at 1.8 V and 27 C, where the kit's typical Liberty applies
-    if args.steps == TOP and os.environ.get("SIGNOFF_CORNER") == "tt":
-        whole = Segment("whole", None, 1, TOP, True)
-        fall, rise, stop = whole.timeline()
+    if ramp.retrace and os.environ.get("SIGNOFF_CORNER") == "tt":
+        fall, rise, stop = ramp.timeline()
         timing = {"first_edge_ns": FIRST_EDGE * 1e9, "reset_ns": RESET_RELEASE * 1e9,
                   "fall_ns": fall * 1e9, "rise_ns": rise * 1e9, "stop_ns": stop * 1e9}
         logic = logic_power_mw(run, timing)

@@ -38,21 +38,6 @@ module loud_logic_cosim (
         assign reversed[256 + i] = flat[256 + 6 - i];
     end
 
-    // The ramp bench runs the ramp in segments. A segment given +preset=N starts with the
-    // count at N, as if the ramp had got there, so that its first edge loads N + 1.
-    initial begin : preset
-        int count;
-        logic [254:0] ones;
-        ones = '1;
-        if ($value$plusargs("preset=%d", count)) begin
-            logic_core.reset_sync = 2'b11;
-            logic_core.hold       = '0;
-            logic_core.count      = 8'(count);
-            logic_core.unit_on    = ones >> (255 - count);
-            logic_core.code       = 8'(count) ^ (8'(count) >> 1);
-        end
-    end
-
     assign {word8, word7, word6, word5, word4, word3, word2, word1, word0} = reversed;
 
 endmodule

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the far end of a ramp bench run: the whole run and a few steps at mid-code.
-
-The segments of the run are laid end to end on the time axis of one unbroken run.
-"""
+"""Plot the far end of a ramp bench run: the whole run and a few steps at mid-code."""
 
 import sys
 from pathlib import Path
@@ -15,14 +12,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from loud import LSB  # noqa: E402
-from loud.bench_ramp import FIRST_EDGE, FIRST_STEP_EDGE, JUDGE_DELAY, PERIOD, TOP, read_levels, segments  # noqa: E402
+from loud.bench_ramp import FIRST_EDGE, FIRST_STEP_EDGE, JUDGE_DELAY, PERIOD, read_levels  # noqa: E402
 from loud.waves import read_columns  # noqa: E402
 
 ZOOM = (100, 104)
 
 
 def edge_of(code):
-    """Edge that loads a code of the first ramp, in one unbroken run from reset."""
+    """Edge that loads a code of the first ramp."""
     return FIRST_EDGE + (FIRST_STEP_EDGE + code - 1) * PERIOD
 
 
@@ -32,23 +29,11 @@ def main():
     run, output = Path(sys.argv[1]), Path(sys.argv[2])
     levels = read_levels(run)
 
-    pieces = []
-    for segment in segments(TOP):
-        table = read_columns(run / segment.name / "ramp.txt", 22)
-        time, far = table[:, 0], table[:, 1]
-        if segment.preset is None:
-            shift = 0.0
-            keep = time < edge_of(segment.last + 1)
-        else:
-            shift = edge_of(segment.preset + 1) - segment.first_edge()
-            keep = time + shift >= edge_of(segment.first)
-            if not segment.retrace:
-                keep &= time + shift < edge_of(segment.last + 1)
-        pieces.append((time[keep] + shift, far[keep]))
+    table = read_columns(run / "ramp" / "ramp.txt", 22)
+    time, far = table[:, 0], table[:, 1]
 
     figure, (whole, zoom) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=100)
-    for time, far in pieces:
-        whole.plot(time * 1e6, far * 1e3, lw=0.8, color="tab:blue")
+    whole.plot(time * 1e6, far * 1e3, lw=0.8, color="tab:blue")
     whole.set_xlabel("time (us)")
     whole.set_ylabel("far end (mV)")
     whole.set_title("full ramp, retrace and second ramp")
@@ -56,10 +41,8 @@ def main():
 
     first, last = ZOOM
     start = edge_of(first)
-    for time, far in pieces:
-        window = (time >= start) & (time <= edge_of(last + 1))
-        if window.any():
-            zoom.plot((time[window] - start) * 1e9, far[window] * 1e3, lw=0.9, color="tab:blue")
+    window = (time >= start) & (time <= edge_of(last + 1))
+    zoom.plot((time[window] - start) * 1e9, far[window] * 1e3, lw=0.9, color="tab:blue")
     for code in range(first, last + 1):
         edge = (edge_of(code) - start) * 1e9
         level = levels[code] * 1e3

@@ -59,7 +59,7 @@ The power at tt is 1.482 mW of analog supply over the full ramp and 0.142 mW for
 
 ![far end of the ramp at tt](doc/plots/ramp_far_end.png)
 
-The plot is drawn by scripts/plot_ramp.py from the ramp bench's tt run in the CI run, on the extracted array, with its four segments laid end to end. `make ramp` draws the same plot from a fresh run.
+The plot is drawn by scripts/plot_ramp.py from the ramp bench's tt run in the CI run, on the extracted array. `make ramp` draws the same plot from a fresh run.
 
 ## Drawn array
 
@@ -119,7 +119,7 @@ Every row of the specification has its bench in signoff/loud.toml, and every ben
 | array_map | none, reads the netlist | seconds | 1 |
 | array | 1 | stopped at its 5-minute limit (15 with signoff's patience), about 75 needed | 3 |
 
-The CI run took 75.2 minutes of wall time on 8 cores, over the 60 minutes aimed at; the whole circuit's spec check took 4318 s. On the drawn array each whole-circuit simulation is about 1.6 times slower and holds about 2.2 GB, so signoff runs the whole circuit with four jobs and the array's configuration beside it with one (the note "CPU of the whole circuit on the drawn array"). The ramp runs in four overlapping segments, the later ones with the count preset through the d_cosim wrapper; on the schematic array it gave the same figures as one unbroken run at tt within 0.002 LSB. On the extracted array its settling error at tt reads 0.070 LSB against 0.035 LSB for one unbroken run, because the preset segments start with a kick on vbp_array that has not settled by their first judged code (the note "Ramp bench: CPU time and segments").
+The CI run took 75.2 minutes of wall time on 8 cores, over the 60 minutes aimed at; the whole circuit's spec check took 4318 s. On the drawn array each whole-circuit simulation is about 1.6 times slower and holds about 2.2 GB, so signoff runs the whole circuit with four jobs and the array's configuration beside it with one (the note "CPU of the whole circuit on the drawn array"). The ramp runs as one transient from reset through the retrace, the hold and 20 steps of a second ramp, beside the two staircases that give the settled levels. Four segments with the count preset were used before; on the drawn array they misjudged settling by up to 0.04 LSB, because vbp_array carries a slow memory of the ramp, and they saved no CPU (the note "Ramp bench: CPU time and segments").
 
 ## Layout of the repository
 
