@@ -11,7 +11,7 @@ import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
 
-from loud.sitemap import NetlistError, logical_lines, spice_number
+from loud.sitemap import NetlistError, cell_body, spice_number
 
 GATE_LINE = "vbp"
 
@@ -55,27 +55,9 @@ class Nets:
 
 
 def read(path, cell="unit_array"):
-    inside = None
-    extracted = None
-    for number, line in logical_lines(path):
-        tokens = line.split()
-        where = f"{path}:{number}"
-        if tokens[0] == ".subckt":
-            if inside is not None:
-                raise NetlistError(f"{where}: .subckt inside .subckt {inside}")
-            inside = tokens[1] if len(tokens) > 1 else ""
-            if inside == cell:
-                if extracted is not None:
-                    raise NetlistError(f"{where}: {cell} is defined twice")
-                extracted = Extracted(cell, tokens[2:])
-            continue
-        if tokens[0] == ".ends":
-            if inside is None:
-                raise NetlistError(f"{where}: .ends outside a subcircuit")
-            inside = None
-            continue
-        if inside != cell:
-            continue
+    ports, body = cell_body(path, cell)
+    extracted = Extracted(cell, ports)
+    for where, tokens in body:
         kind = tokens[0][0]
         positional = [token for token in tokens if "=" not in token]
         if kind == "x":
@@ -96,10 +78,6 @@ def read(path, cell="unit_array"):
             extracted.capacitors += 1
         else:
             raise NetlistError(f"{where}: unexpected line '{' '.join(tokens)[:60]}'")
-    if inside is not None:
-        raise NetlistError(f"{path}: .subckt {inside} has no .ends")
-    if extracted is None:
-        raise NetlistError(f"{path}: no .subckt {cell}")
     if not extracted.devices:
         raise NetlistError(f"{path}: {cell} holds no transistor")
     return extracted

@@ -85,11 +85,11 @@ def logical_lines(path):
     return lines
 
 
-def read_netlist(path, cell="unit_array"):
-    """Ports, transistors, capacitors and node positions of one flat subcircuit; any line it cannot place fails."""
-    netlist = Netlist()
+def cell_body(path, cell="unit_array"):
+    """Ports of .subckt cell, and (where, tokens) of each line inside it; a broken nesting fails."""
     inside = None
-    found = False
+    ports = None
+    body = []
     for number, line in logical_lines(path):
         tokens = line.split()
         where = f"{path}:{number}"
@@ -100,18 +100,30 @@ def read_netlist(path, cell="unit_array"):
                 raise NetlistError(f"{where}: .subckt without a name")
             inside = tokens[1]
             if inside == cell:
-                if found:
+                if ports is not None:
                     raise NetlistError(f"{where}: {cell} is defined twice")
-                found = True
-                netlist.ports = set(tokens[2:])
+                ports = tokens[2:]
             continue
         if tokens[0] == ".ends":
             if inside is None:
                 raise NetlistError(f"{where}: .ends outside a subcircuit")
             inside = None
             continue
-        if inside != cell:
-            continue
+        if inside == cell:
+            body.append((where, tokens))
+    if inside is not None:
+        raise NetlistError(f"{path}: .subckt {inside} has no .ends")
+    if ports is None:
+        raise NetlistError(f"{path}: no .subckt {cell}")
+    return ports, body
+
+
+def read_netlist(path, cell="unit_array"):
+    """Ports, transistors, capacitors and node positions of one flat subcircuit; any line it cannot place fails."""
+    netlist = Netlist()
+    ports, body = cell_body(path, cell)
+    netlist.ports = set(ports)
+    for where, tokens in body:
         element(netlist, tokens, where)
         for token in tokens[1:]:
             position = POSITION.search(token)
@@ -120,10 +132,6 @@ def read_netlist(path, cell="unit_array"):
                 known = netlist.positions.setdefault(base_net(token), point)
                 if known != point:
                     raise NetlistError(f"{where}: {base_net(token)} is named after two places")
-    if inside is not None:
-        raise NetlistError(f"{path}: .subckt {inside} has no .ends")
-    if not found:
-        raise NetlistError(f"{path}: no .subckt {cell}")
     if not netlist.transistors:
         raise NetlistError(f"{path}: {cell} holds no transistor of its own, so it is not a flat extracted netlist")
     return netlist

@@ -71,6 +71,21 @@ The CPU includes the load of other simulations on the machine; alone, the tt swe
 
 The .dc levels do not agree with the transient staircase within 0.01 LSB. On the schematic at tt the staircase, held 300 ns a code, gave 0.0261 LSB worst at code 144 and the sweep gives 0.0073 LSB. Since the sweep with vtoi's loop agrees with the loop-free one, the difference lies in the staircase itself, most likely a tail that has not settled after 300 ns, and it has not been traced.
 
+## Time-out at ss_cold in CI
+
+In the CI run on a clean clone of commit 9fb68da (2026-12-24, 00:11 to 01:15 UTC), the array bench at ss_cold was stopped at its 15-minute limit with 28 of its 33 points done, while eleven simulations shared the eight cores; tt and ff_hot finished. Alone, the same corner had taken 11.3 CPU-minutes. The logs show where the time goes: at 22 of the 33 points at tt, and at every point at ss_cold, Newton's method does not converge from the previous point within ngspice's 50 iterations (itl2), and the point falls back to dynamic gmin stepping.
+
+Three changes to the sweep were tried on the ss_cold deck, each a hand run of one ngspice:
+
+| Try | Where | Points with gmin stepping | Kept |
+|---|---|---|---|
+| itl2 = 200 | the CI run's decks in /tmp/arr_exp, without the bench's .spiceinit | the operating point only at ss_cold; at tt the operating point and one point, analysis 139 s against 517 s in the CI run, out within 0.03 uV | no: the run lacked ngbehavior=hsa |
+| itl2 = 200 | `signoff sim --out build/array_check signoff/unit_array.toml array --corner ss_cold`, with the bench's .spiceinit | 17 of the first 17, 9.5 CPU-minutes by then; stopped | no |
+| itl2 = 500 | the same deck by hand, with the .spiceinit | 2 of the first 3; stopped | no |
+| one unit a point (vstep in steps of 1/8) | the same deck by hand, with the .spiceinit | 7 of the first 8; stopped | no |
+
+So with the bench's own settings (ngbehavior=hsa, as every deck of the project runs), neither a limit of 200 or 500 iterations nor a step of one unit let Newton's method converge directly at the points that were run, while without them a limit of 200 did. Why the compatibility mode changes the convergence of this deck was not traced; the levels of the two modes agree within 0.03 uV at tt. The sweep is unchanged, and the array bench's time-out in signoff/unit_array.toml goes from 15 to 30 minutes, about twice what ss_cold takes with a share of a core in CI.
+
 ## Drawn site map
 
 Before it simulates, the bench reads the site map back from the extracted netlist (loud/sitemap.py). signoff flattens the layout before Magic extracts it and then gives each net the schematic's name, so the layout's instance names (site_ROW_COL) never reach the netlist, and a net inside a ramp site is named after the schematic instance that LVS matched to it, which says nothing about where it stands. The position survives elsewhere. Magic names an unlabelled node after a corner of its first tile, in units of 5 nm (a_35575_42958), and with resistance extraction the pieces of a net keep that name after the schematic's (xramp17_on__a_35575_42958t0).
