@@ -23,29 +23,29 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 9600da3 with an empty HOME, 2026-12-23 from 18:27 to 19:43 UTC (75.2 minutes on 8 cores, call it the CI run). Its whole-circuit configuration ended SIGNOFF OPEN with every failure on the pending list. Its array configuration ended SIGNOFF FAIL, because the map bench printed the same figures at every corner without saying that no corner bears on it; commit 3d9feaf mends that, and `signoff run -j 1 signoff/unit_array.toml` on a clean clone of 3d9feaf (19:15 to 19:39 UTC, call it the array run) ended SIGNOFF OPEN. The rows of the array come from the array run and all others from the CI run.
+The figures below come from `.ci/run` on a clean clone of commit bebb26e with an empty HOME, 2026-12-24 from 01:19 to 02:20 UTC (61.0 minutes on 8 cores, call it the CI run). Its whole-circuit configuration ended SIGNOFF OPEN with every failure on the pending list, and its array configuration ended SIGNOFF PASS.
 
 Every whole-circuit figure is on the extracted array (capacitance only) with the other blocks as schematics with estimated wire loads outside the array; signoff labels such a mixed netlist "schematic". The array's rows are on its extraction with resistance. Where a row has mismatch samples, the tt column gives the worst of its samples at tt.
 
 | Row | Limit | tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
-| inl | at most 0.5 LSB | 0.0181 | 0.0225, ss_cold | extracted array | met |
-| inl_mismatch | at most 0.5 LSB | 0.138 | 0.138, tt sample 8 | extracted array | met |
+| inl | at most 0.5 LSB | 0.0181 | 0.0224, ss_cold | extracted array | met |
+| inl_mismatch | at most 0.5 LSB | 0.180 | 0.180, tt sample 3 | extracted array | met |
 | dnl | at most 0.25 LSB | 0.0079 | 0.0091, ss_cold | extracted array | met |
-| dnl_mismatch | at most 0.25 LSB | 0.0249 | 0.0249, tt sample 7 | extracted array | met |
+| dnl_mismatch | at most 0.25 LSB | 0.0220 | 0.0220, tt sample 1 | extracted array | met |
 | span | 582 to 618 mV | 599.76 | 599.49, ss_cold | extracted array | met |
-| span_mismatch (the project's own) | 582 to 618 mV | 597.8 | 597.8, tt sample 5 | extracted array | met |
-| settling | at most 0.5 LSB | 0.0699 | 0.0793, ss_cold | extracted array | met |
-| ramp_typical | at most 0.5 LSB | 0.0069 | 0.0069, tt | extracted array | met |
-| ramp_corners | at most 0.5 LSB | 0.0069 | 0.0222, ss_cold | extracted array | met |
+| span_mismatch (the project's own) | 582 to 618 mV | 597.6 to 601.0 | 597.62, tt sample 3 | extracted array | met |
+| settling | at most 0.5 LSB | 0.0354 | 0.0551, ss_cold | extracted array | met |
+| ramp_typical | at most 0.5 LSB | 0.0070 | 0.0070, tt | extracted array | met |
+| ramp_corners | at most 0.5 LSB | 0.0070 | 0.0223, ss_cold | extracted array | met |
 | power | at most 2.2 mW | 1.624 | 1.624, tt only | extracted array | met |
-| start_trimmed | at most 1 LSB | 0.460 | 0.503, ss_cold sample 5 | extracted array | met |
-| start_drift (stretch) | at most 2 LSB | 0.058 | 0.079, ss_cold sample 3 | extracted array | met |
+| start_trimmed | at most 1 LSB | 0.380 | 0.430, ss_cold sample 2 | extracted array | met |
+| start_drift (stretch) | at most 2 LSB | 0.074 | 0.100, ss_cold sample 3 | extracted array | met |
 | noise (.noise estimate) | at most 0.47 mV | 0.123 | 0.132, ff_hot | extracted array | met |
 | vtoi_stability | at least 45 deg | 66.4 | 60.6, ff_hot | extracted array | met |
 | buffer_stability | at least 45 deg | 62.7 | 59.8, ff_hot | extracted array | met |
 | startup | at most 1 % | 0.032 | 0.072, ss_cold | extracted array | met |
-| array_inl | at most 0.5 LSB | | | array with resistance | pending, its sweep needs about 75 CPU-minutes a corner |
+| array_inl | at most 0.5 LSB | 0.0120 | 0.0146, ss_cold | array with resistance | met |
 | array_gradient_x (the project's own) | at most 0.1 LSB | 0.0073 | corner-free | array with resistance | met |
 | array_gradient_y (the project's own) | at most 0.1 LSB | 0.0054 | corner-free | array with resistance | met |
 | array_coupling (the project's own) | at most 2.5 fF | 1.54 | corner-free | array with resistance | met |
@@ -53,9 +53,9 @@ Every whole-circuit figure is on the extracted array (capacitance only) with the
 | logic_bench, logic_reset | | | | | pending, not built yet |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | pending, not built yet |
 
-The array's DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 3,200 devices and 266 ports. Both planted faults were caught: miller_amp's compensation on the mirror's diode node fails vtoi_stability, and the ramp rows filled in row order fail array_gradient_y (0.318 LSB in a run on a copy).
+The array's DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 3,200 devices and 266 ports. Both planted faults were caught in the CI run: miller_amp's compensation on the mirror's diode node fails vtoi_stability (-137 deg at tt), and the ramp rows filled in row order fail array_gradient_y (0.318 LSB). The mismatch samples drew other values than in the CI run of commit 9600da3 (inl_mismatch 0.138 there), most likely because the 688 shorted dummies are no longer in the netlist and ngspice draws each instance's mismatch in netlist order; the rows were met in both.
 
-The power at tt is 1.482 mW of analog supply over the full ramp and 0.142 mW for the logic. The logic's figure is OpenSTA's report_power on the synthesised netlist with the kit's typical Liberty and the switching activity of an RTL run through the ramp bench's own sequence; it has no clock tree or wires yet. The retrace settles within half an LSB of the start in 181 ns at tt and 224 ns at ss_cold, inside the four-clock hold of 400 ns. Settling is judged as the worst error from 60 ns after each edge to the next edge. Noise is a .noise estimate of the circuit held at code 128, because ngspice has no periodic noise analysis.
+The power at tt is 1.482 mW of analog supply over the full ramp and 0.142 mW for the logic. The logic's figure is OpenSTA's report_power on the synthesised netlist with the kit's typical Liberty and the switching activity of an RTL run through the ramp bench's own sequence; it has no clock tree or wires yet. The retrace settles within half an LSB of the start in 181 ns at tt and 224 ns at ss_cold, inside the four-clock hold of 400 ns. Settling is judged as the worst error from 60 ns after each edge to the next edge, over the whole first ramp and 20 steps of a second one. Noise is a .noise estimate of the circuit held at code 128, because ngspice has no periodic noise analysis.
 
 ![far end of the ramp at tt](doc/plots/ramp_far_end.png)
 
@@ -112,14 +112,14 @@ Every row of the specification has its bench in signoff/loud.toml, and every ben
 
 | Bench | Simulations a run | CPU a run (min) | Runs in CI |
 |---|---|---|---|
-| ramp | 6, two at a time | 56.1 / 54.9 / 52.3 at tt / ss_cold / ff_hot | 3 |
-| static | 2, side by side | 23.9 / 21.9 / 20.9 at tt / ss_cold / ff_hot, 20.3 to 23.3 for the samples | 11 |
-| trim | 1, in pipe mode | not printed; about 2 a sample from the process times seen during the run | 15 |
-| stab_buffer, stab_vtoi, noise, startup | 1 | not printed; about 1 each on the schematic array in the first CI run | 3 each |
+| ramp | 3, two at a time: the ramp beside two staircases | 44.0 / 42.4 / 41.5 at tt / ss_cold / ff_hot | 3 |
+| static | 2, side by side | 20.8 / 19.2 / 18.4 at tt / ss_cold / ff_hot, 17.3 to 20.3 for the samples | 11 |
+| trim | 1, in pipe mode | 1.9 to 2.4, from its own log of ngspice's CPU | 15 |
+| stab_buffer, stab_vtoi, noise, startup | 1 | not printed; 1.0 to 2.5 minutes of wall time each, from the times of each run's deck and log | 3 each |
 | array_map | none, reads the netlist | seconds | 1 |
-| array | 1 | stopped at its 5-minute limit (15 with signoff's patience), about 75 needed | 3 |
+| array | 1 | 5.8 / 12.4 / 1.7 at tt / ss_cold / ff_hot | 3 |
 
-The CI run took 75.2 minutes of wall time on 8 cores, over the 60 minutes aimed at; the whole circuit's spec check took 4318 s. On the drawn array each whole-circuit simulation is about 1.6 times slower and holds about 2.2 GB, so signoff runs the whole circuit with four jobs and the array's configuration beside it with one (the note "CPU of the whole circuit on the drawn array"). The ramp runs as one transient from reset through the retrace, the hold and 20 steps of a second ramp, beside the two staircases that give the settled levels. Four segments with the count preset were used before; on the drawn array they misjudged settling by up to 0.04 LSB, because vbp_array carries a slow memory of the ramp, and they saved no CPU (the note "Ramp bench: CPU time and segments").
+The CI run took 61.0 minutes of wall time on 8 cores, just over the 60 minutes aimed at; the whole circuit's spec check took 3477 s, and the array's configuration ran beside it and ended first. Each whole-circuit simulation on the drawn array holds about 1.8 GB once the ring's 688 shorted dummies are left out, so signoff runs the whole circuit with five jobs and the array's configuration beside it with one (the note "CPU of the whole circuit on the drawn array"). signoff runs the static bench's eleven runs before the ramp's three, and the ramp's transient, about 26 CPU-minutes alone, then sets the end. The ramp runs as one transient from reset through the retrace, the hold and 20 steps of a second ramp, beside the two staircases that give the settled levels. Four segments with the count preset were used before; on the drawn array they misjudged settling by up to 0.04 LSB, because vbp_array carries a slow memory of the ramp, and they saved no CPU (the note "Ramp bench: CPU time and segments"). The array bench's sweep falls back to gmin stepping at nearly every point, which sets its CPU at ss_cold (the note "Array bench").
 
 ## Layout of the repository
 

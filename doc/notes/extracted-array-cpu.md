@@ -27,3 +27,14 @@ A 16-code slice of the static staircase (codes 100 to 115, tt, extracted array w
 | without the shorted transistors, bypass=1 | 105 | 853 / 284 | 3,801 | not read |
 
 Leaving the dummies out gives the same levels to the last digit, with 15 % less CPU and 1.81 GB instead of 2.16 GB a run. A shorter hold and slower edges do not save time points, because the points are spent on the settling just after each edge, and trtol=25 saves 18 % more but moves the levels by 0.02 LSB, so neither was taken. With the smaller runs, signoff runs the whole circuit with five jobs: at most ten whole-circuit runs of about 1.8 GB are then in memory, beside the array bench's one of 1.9 GB.
+
+## CI with the unbroken ramp
+
+Two CI runs on clean clones followed, both with an empty HOME and five jobs for the whole circuit:
+
+| Run | Wall time (min) | Whole circuit's spec check (s) | Array configuration |
+|---|---|---|---|
+| commit 9fb68da, 2026-12-24 00:11 to 01:15 UTC | 63.9 | 3652 | failed: array at ss_cold stopped at its 15-minute limit (the note on the array bench) |
+| commit bebb26e, 2026-12-24 01:19 to 02:20 UTC | 61.0 | 3477 | SIGNOFF PASS |
+
+In both, signoff ran the static bench's eleven runs first, five at a time with two simulations each, and started the three ramp benches about 26 minutes in, when the last static run began. Each ramp's transient then took about 30 minutes of wall time beside the other simulations, against 25 minutes alone, and the short benches and the planted circuit fault followed it. The order comes from signoff and is not set by the project. What is left to bring CI under 60 minutes is the ramp's transient (about 26 CPU-minutes alone at tt) or the static bench's 207 CPU-minutes over eleven runs; neither was changed here, and the row ci_time stays on the pending list.
