@@ -11,7 +11,7 @@ import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
 
-from loud.sitemap import NetlistError, cell_body, spice_number
+from loud.sitemap import NetlistError, cell_body, two_terminal
 
 GATE_LINE = "vbp"
 
@@ -65,15 +65,10 @@ def read(path, cell="unit_array"):
                 raise NetlistError(f"{where}: '{' '.join(tokens)[:60]}' is not a four-pin transistor")
             extracted.devices.append(Device(tokens[0], positional[1:5], tokens[5:]))
         elif kind == "r":
-            if len(positional) != 4:
-                raise NetlistError(f"{where}: resistor is not NAME NODE NODE VALUE")
-            try:
-                value = spice_number(positional[3])
-            except ValueError as error:
-                raise NetlistError(f"{where}: {error}") from None
+            one, other, value = two_terminal(positional, where, "resistor")
             if value <= 0:
                 raise NetlistError(f"{where}: resistor of {positional[3]}")
-            extracted.resistors.append((positional[1], positional[2], value))
+            extracted.resistors.append((one, other, value))
         elif kind == "c":
             extracted.capacitors += 1
         else:

@@ -137,6 +137,17 @@ def read_netlist(path, cell="unit_array"):
     return netlist
 
 
+def two_terminal(positional, where, kind):
+    """(net, net, value) of a NAME NET NET VALUE line, its tokens without key=value pairs."""
+    if len(positional) != 4:
+        raise NetlistError(f"{where}: {kind} is not NAME NET NET VALUE")
+    try:
+        value = spice_number(positional[3])
+    except ValueError as error:
+        raise NetlistError(f"{where}: {error}") from None
+    return positional[1], positional[2], value
+
+
 def element(netlist, tokens, where):
     kind = tokens[0][0]
     positional = [token for token in tokens if "=" not in token]
@@ -150,13 +161,7 @@ def element(netlist, tokens, where):
                 raise NetlistError(f"{where}: transistor {positional[0]} has {len(nets)} nets, not 4")
             netlist.transistors.append(Transistor(positional[0], nets, model))
     elif kind == "c":
-        if len(positional) != 4:
-            raise NetlistError(f"{where}: capacitor is not NAME NET NET VALUE")
-        try:
-            value = spice_number(positional[3])
-        except ValueError as error:
-            raise NetlistError(f"{where}: {error}") from None
-        netlist.capacitors.append((positional[1], positional[2], value))
+        netlist.capacitors.append(two_terminal(positional, where, "capacitor"))
     elif kind in "rd":
         if len(positional) < 3:
             raise NetlistError(f"{where}: {positional[0]} has fewer than two nets")
