@@ -63,7 +63,7 @@ The plot is drawn by scripts/plot_ramp.py from the ramp bench's tt run in the CI
 
 ## Drawn array
 
-unit_array, the current-source array, is drawn by layout/unit_array.tcl, a short Magic script that places the kit's device generators and paints the wiring (`make layout`, about 2 s). The core holds 25 rows of 16 sites of 19.0 um by 13.4 um inside one ring of dummy sites, 342.0 um by 376.8 um (128,866 um2) with its buses. Rows 0, 3, ..., 24 hold the 112 fixed units, the 31 trim units and one spare, and the other 16 rows hold the 255 ramp units and the second spare. Units 2j and 2j+1 sit on sites point-symmetric about the centre, so a linear gradient cancels after every pair. vbp and vcp run as grids on metal2 and metal4, shielded by vdd from every unit_on and trim line and from out. The layer plan and the failures met on the way are in the note "Array layout".
+unit_array, the current-source array, is drawn by layout/unit_array.tcl, a short Magic script that places the kit's device generators and paints the wiring (`make layout`, about 2 s). The core holds 25 rows of 16 sites of 19.0 um by 13.4 um inside one ring of dummy sites, 342.0 um by 376.8 um with its buses (128,866 um2, signoff's unit_array.area_um2 in the CI run). Rows 0, 3, ..., 24 hold the 112 fixed units, the 31 trim units and one spare, and the other 16 rows hold the 255 ramp units and the second spare. Units 2j and 2j+1 sit on sites point-symmetric about the centre, so a linear gradient cancels after every pair. vbp and vcp run as grids on metal2 and metal4, shielded by vdd from every unit_on and trim line and from out. The layer plan and the failures met on the way are in the note "Array layout".
 
 ![the drawn array](doc/plots/unit_array.png)
 
@@ -79,7 +79,7 @@ because 15 * 17 = 255. The span is Vref to first order, whatever the sheet resis
 
 ## Operation
 
-While run is low the logic holds code 0 and the output rests at the start level. With run high each rising clk edge advances the count by one and exactly one more ramp unit turns on. The count stops at 255. When run falls, code 0 is loaded on the next edge and the output retraces to the start. The logic then holds code 0 for four clocks whatever run does, because the retrace takes 160 ns to 220 ns (ff_hot to ss_cold). rst_n clears the logic asynchronously and is released through a two-stage synchroniser, after which the same hold applies.
+While run is low the logic holds code 0 and the output rests at the start level. With run high each rising clk edge advances the count by one and exactly one more ramp unit turns on. The count stops at 255. When run falls, code 0 is loaded on the next edge and the output retraces to the start. The logic then holds code 0 for four clocks whatever run does, because the retrace takes 161 ns to 224 ns (ff_hot to ss_cold, in the CI run). rst_n clears the logic asynchronously and is released through a two-stage synchroniser, after which the same hold applies.
 
 | Port | Direction | Description |
 |---|---|---|
