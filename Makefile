@@ -6,7 +6,7 @@ RTL := rtl/loud_logic.sv
 SIGNOFF_JOBS ?= 5
 ARRAY_JOBS ?= 1
 
-.PHONY: all setup rtl netlists layout test ramp signoff lock clean
+.PHONY: all setup rtl netlists layout test ramp flow signoff lock clean
 
 all: rtl netlists
 
@@ -52,6 +52,10 @@ test: setup rtl
 ramp: setup rtl layout
 	signoff sim signoff/loud.toml ramp --corner tt --samples 0
 	$(PYTHON) scripts/plot_ramp.py build/signoff/loud.sim.ramp/spec/ramp/tt doc/plots/ramp_far_end.png
+
+# the logic through the kit's OpenROAD flow; the activity bench for its power comes from rtl
+flow: setup rtl
+	signoff sim signoff/loud.toml flow --corner tt
 
 # the drawn array's configuration runs beside the whole circuit's, and its report follows
 signoff: rtl layout

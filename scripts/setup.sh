@@ -14,7 +14,8 @@ fi
 
 python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-for tool in ngspice iverilog vvp yosys sta magic netgen klayout signoff; do
+for tool in ngspice iverilog vvp yosys sta openroad magic netgen klayout signoff; do
     command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT does not hold sky130A" >&2; exit 1; }
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "setup: FLOW_HOME does not hold the OpenROAD flow" >&2; exit 1; }
