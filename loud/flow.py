@@ -1,10 +1,4 @@
-"""The logic through the kit's OpenROAD-flow-scripts flow on sky130hd, and its routed figures.
-
-The flow repairs at its own slow and fast Liberty corners. The routed netlist
-is then timed again in one OpenSTA session for each corner, with the flow's
-extracted parasitics and the committed SDC, whose 5 % derates apply early and
-late. Power is taken at the typical Liberty with the ramp bench's activity.
-"""
+"""The logic through the kit's OpenROAD-flow-scripts flow on sky130hd, and its routed figures."""
 
 import os
 import re
