@@ -1,0 +1,390 @@
+"""Model bench: parameters from block simulations at the corner, the model against the transistors.
+
+The blocks are the project's subcircuits biased as in the whole circuit. The
+whole circuit's static sweep and its .noise run are the bench's own.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from loud import CODES
+from loud.decks import (HALVES, ROOT, TRIM_NOMINAL, active_netlist, port_lines, read_staircase, simulate,
+                        simulate_all, staircase_deck, whole_circuit)
+from loud.linearity import endpoint_fit, worst
+from loud.model import (LOAD_SEGMENTS, NOISE_BAND, REFERENCE_UNITS, Curve, Noise, Parameters, agreement, dac_levels,
+                        inl, instances, levels, noise_parts, total_noise, yield_pct)
+from loud.noise import integrate_density
+from loud.waves import figure, read_columns, read_vectors
+
+PROBES = ["v(far)", "v(xdut.out_dac)"]
+NOISE_CODE = 128
+UNIT_SWEEP = (0.25, 1.0, 0.005)
+BUFFER_SWEEP = (0.28, 0.96, 0.005)
+NOISE_SWEEP = "dec 20 1k 1g"
+
+# The kit draws a mismatch for each device instance when MC_MM_SWITCH is 1, from the
+# generator that .option seed starts; the header that signoff writes for a corner has it at 0.
+MISMATCH_SEED = 1
+MISMATCH_CELLS = 256
+YIELD_INSTANCES = 1000
+YIELD_SEED = 20240
+TOP_LEVEL = 0.94
+
+OPERATING_POINT = ("rbias_v", "vref_v", "bias_current_a", "vbp_array_v", "vcp_v")
+
+
+def preamble(header, netlist):
+    return f""".include {header}
+.include {netlist}
+.include {ROOT}/cells/vtoi.spice
+.include {ROOT}/benches/parts/column_load.spice
+
+vsupply vdd 0 {{vdd}}
+vreference reference 0 dc 0.6 ac 1
+rreference reference vref 100
+xvtoi vdd 0 vref rbias vbp_array vcp nbias vtoi"""
+
+
+def sweep(values):
+    return " ".join(f"{value:g}" for value in values)
+
+
+def blocks_deck(header, netlist):
+    return f"""LOUD model blocks: reference loop, unit current and load against the output level, buffer transfer
+{preamble(header, netlist)}
+
+* the bank's bias segment through an ammeter, its load segments on the swept level
+vbias_meter rbias rbias_bank 0
+xresistors rbias_bank rload 0 matched_resistors
+vlevel level 0 0.6
+vload_meter level rload 0
+
+* a unit on vtoi's lines, its output on the swept level
+vunit_meter level unit_out 0
+xprobe vdd 0 vbp_array vcp unit_out 0 vdd unit_cell
+
+* buffer in unity gain on the column load, biased from vtoi's nbias
+vinput input 0 0.6
+xbuffer vdd 0 input out out nbias ramp_buffer
+xcolumns out far column_load
+
+.option klu rshunt=1e12
+
+.control
+op
+let rbias_v = v(rbias)
+let vref_v = v(vref)
+let bias_current_a = i(vbias_meter)
+let vbp_array_v = v(vbp_array)
+let vcp_v = v(vcp)
+echo "rbias_v = $&rbias_v"
+echo "vref_v = $&vref_v"
+echo "bias_current_a = $&bias_current_a"
+echo "vbp_array_v = $&vbp_array_v"
+echo "vcp_v = $&vcp_v"
+dc vlevel {sweep(UNIT_SWEEP)}
+wrdata unit.txt -i(vunit_meter) i(vload_meter)
+dc vinput {sweep(BUFFER_SWEEP)}
+wrdata buffer.txt v(far)
+.endc
+.end
+"""
+
+
+def mismatch_header(header, folder, seed=MISMATCH_SEED):
+    """A copy of the corner's header with the kit's mismatch on and a fixed seed."""
+    text = Path(header).read_text()
+    text, switched = re.subn(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", ".param MC_MM_SWITCH=1", text, flags=re.M)
+    text, seeded = re.subn(r"^\.option\s+seed\s*=\s*\S+\s*$", f".option seed={seed}", text, flags=re.M)
+    if switched != 1:
+        raise ValueError(f"{header}: expected one .param MC_MM_SWITCH line, found {switched}")
+    if seeded == 0:
+        text += f"\n.option seed={seed}\n"
+    elif seeded > 1:
+        raise ValueError(f"{header}: {seeded} .option seed lines")
+    copy = Path(folder) / "header_mismatch.spice"
+    copy.write_text(text)
+    return copy
+
+
+def mismatch_deck(header, netlist, cells=MISMATCH_CELLS):
+    lines = [f"vmeter{k} level out{k} 0\nxcell{k} vdd 0 vbp_array vcp out{k} 0 vdd unit_cell" for k in range(cells)]
+    meters = " ".join(f"i(vmeter{k})" for k in range(cells))
+    return f"""LOUD model block: a fixed-seed mismatch sample of {cells} unit cells on vtoi's lines
+{preamble(header, netlist)}
+xresistors rbias rload 0 matched_resistors
+vload rload 0 0.6
+
+* every cell on, its output at mid-level through its own ammeter
+vlevel level 0 0.6
+{chr(10).join(lines)}
+
+.option klu rshunt=1e12
+
+.control
+dc vlevel 0.6 0.6 0.1
+wrdata cells.txt {meters}
+.endc
+.end
+"""
+
+
+def code_pins(code):
+    return f"{TRIM_NOMINAL}\n\n* output register at code {code}\n.param code = {code}\n.include {ROOT}/benches/parts/code_register.spice"
+
+
+def dac_noise_deck(header, netlist, level, code=NOISE_CODE):
+    return f"""LOUD model block: output current noise of the array at code {code} on vtoi's lines
+{preamble(header, netlist)}
+xresistors rbias level 0 matched_resistors
+
+* out_dac held at its level, the array's current sensed at 1 V/A
+vlevel level 0 {level:.6g}
+vmeter level out_dac 0
+hsense sense 0 vmeter 1
+xarray vdd 0 vbp_array vcp out_dac 0
+{port_lines()}
++ unit_array
+
+{code_pins(code)}
+
+* sparse, because klu breaks .noise
+.option sparse rshunt=1e12
+
+.control
+noise v(sense) vreference {NOISE_SWEEP}
+setplot noise1
+wrdata noise_dac.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def output_noise_deck(header, netlist, current):
+    return f"""LOUD model block: noise of the load, the buffer and its bias at the far end, and the gain from out_dac
+{preamble(header, netlist)}
+xresistors rbias out_dac 0 matched_resistors
+
+* the array's current as a noiseless source
+idac 0 out_dac dc {current:.6g} ac 1
+xbuffer vdd 0 out_dac out out nbias ramp_buffer
+xcolumns out far column_load
+
+* sparse, because klu breaks .noise
+.option sparse rshunt=1e12
+
+.control
+noise v(far) idac {NOISE_SWEEP}
+setplot noise1
+wrdata noise_output.txt onoise_spectrum
+ac {NOISE_SWEEP}
+wrdata transimpedance.txt mag(v(far))
+.endc
+.end
+"""
+
+
+def whole_noise_deck(header, netlist, code=NOISE_CODE):
+    return f"""LOUD whole circuit at code {code}, far end, a .noise estimate of the clocked circuit held at one code
+{whole_circuit(header, netlist, pins=code_pins(code))}
+
+* sparse, because klu breaks .noise
+.option sparse rshunt=1e12
+
+.control
+noise v(far) vreference {NOISE_SWEEP}
+setplot noise1
+wrdata noise_whole.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def read_log_values(path, names):
+    """Values that a deck echoed as 'name = number', each exactly once."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from error
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)\s*$", text, flags=re.M)
+        if len(found) != 1:
+            raise ValueError(f"{path}: {name} printed {len(found)} times")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise ValueError(f"{path}: {name} = {found[0]} is not a number") from None
+        if not np.isfinite(values[name]):
+            raise ValueError(f"{path}: {name} is {found[0]}")
+    return values
+
+
+def read_currents(path, count):
+    """The cells' currents of the one-point sweep, made positive; all must flow out of the cells."""
+    table = read_columns(path, 2 * count)
+    if table.shape[0] != 1:
+        raise ValueError(f"{path}: {table.shape[0]} rows, expected one")
+    currents = -table[0, 1::2]
+    if np.any(currents <= 0):
+        raise ValueError(f"{path}: a cell sources no current")
+    return currents
+
+
+def sigma_of(currents):
+    currents = np.asarray(currents, dtype=float)
+    if currents.size < 2:
+        raise ValueError("need two or more cells")
+    return float(np.std(currents, ddof=1) / np.mean(currents))
+
+
+def parameters_from(operating_point, unit_sweep, buffer_sweep, sigma_unit):
+    """Model parameters from the block results.
+
+    unit_sweep is (level, unit current, load current) and buffer_sweep is
+    (input level, far-end level).
+    """
+    level, unit_current, load_current = (np.asarray(column, dtype=float) for column in unit_sweep)
+    if np.any(unit_current <= 0) or np.any(load_current <= 0):
+        raise ValueError("the unit or the load carries no current at a swept level")
+    bias_current = operating_point["bias_current_a"]
+    if bias_current <= 0:
+        raise ValueError("the reference segment carries no current")
+    rbias = operating_point["rbias_v"]
+    bias_resistance = rbias / bias_current
+    reference_current = bias_current / REFERENCE_UNITS
+    buffer_input, buffer_output = (np.asarray(column, dtype=float) for column in buffer_sweep)
+    return Parameters(
+        vref=operating_point["vref_v"],
+        loop_offset=rbias - operating_point["vref_v"],
+        ratio=Curve(level, LOAD_SEGMENTS * level / load_current / bias_resistance),
+        unit=Curve(level, unit_current / reference_current),
+        buffer=Curve(buffer_input, buffer_output - buffer_input),
+        sigma_unit=sigma_unit,
+    )
+
+
+def read_blocks(folder):
+    operating_point = read_log_values(folder / "run.log", OPERATING_POINT)
+    level, (unit_current, load_current) = read_vectors(folder / "unit.txt", 2)
+    buffer_input, (buffer_output,) = read_vectors(folder / "buffer.txt", 1)
+    return operating_point, (level, unit_current, load_current), (buffer_input, buffer_output)
+
+
+def read_spectrum(path, count=1):
+    frequency, vectors = read_vectors(path, count)
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"{path}: frequencies must be positive and rising")
+    return frequency, vectors
+
+
+def read_noise(dac_folder, output_folder):
+    frequency, (dac,) = read_spectrum(dac_folder / "noise_dac.txt")
+    output_frequency, (output,) = read_spectrum(output_folder / "noise_output.txt")
+    gain_frequency, (transimpedance,) = read_spectrum(output_folder / "transimpedance.txt")
+    for other in (output_frequency, gain_frequency):
+        if other.shape != frequency.shape or not np.allclose(other, frequency, rtol=1e-6):
+            raise ValueError("the noise blocks do not share one frequency grid")
+    return Noise(frequency, dac, transimpedance, output)
+
+
+def output_resistance(level, current, at):
+    """-dV/dI of a current against the output level, at one level."""
+    slope = np.gradient(np.asarray(current, dtype=float), np.asarray(level, dtype=float))
+    return float(-1.0 / np.interp(at, level, slope))
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    print(f"model: corner {os.environ.get('SIGNOFF_CORNER')}, no mismatch in the sweep; the unit's sigma from "
+          f"{MISMATCH_CELLS} cells at seed {MISMATCH_SEED}", file=sys.stderr)
+    try:
+        netlist = active_netlist(run)
+
+        # block simulations
+        simulate_all({
+            run / "blocks": blocks_deck(header, netlist),
+            run / "mismatch": mismatch_deck(mismatch_header(header, run), netlist),
+        })
+        operating_point, unit_sweep, buffer_sweep = read_blocks(run / "blocks")
+        currents = read_currents(run / "mismatch" / "cells.txt", MISMATCH_CELLS)
+        parameters = parameters_from(operating_point, unit_sweep, buffer_sweep, sigma_of(currents))
+        level = float(dac_levels(parameters)[NOISE_CODE])
+        load = float(np.interp(level, unit_sweep[0], unit_sweep[0] / unit_sweep[2]))
+        simulate_all({
+            run / "noise_dac": dac_noise_deck(header, netlist, level),
+            run / "noise_output": output_noise_deck(header, netlist, level / load),
+        })
+        noise = read_noise(run / "noise_dac", run / "noise_output")
+        cpu_blocks = cpu_seconds()
+
+        # the whole circuit: static sweep without mismatch, then .noise at code 128
+        simulate_all({run / f"codes{first}": staircase_deck(header, netlist, first, last, PROBES)
+                      for first, last in HALVES})
+        cpu_sweep = cpu_seconds() - cpu_blocks
+        simulate(run / "noise_whole", whole_noise_deck(header, netlist))
+        cpu_noise = cpu_seconds() - cpu_blocks - cpu_sweep
+
+        halves = [read_staircase(run / f"codes{first}", first, last, len(PROBES)) for first, last in HALVES]
+        far = np.concatenate([half[0] for half in halves])
+        frequency, (whole,) = read_spectrum(run / "noise_whole" / "noise_whole.txt")
+        whole_noise = integrate_density(frequency, whole, *NOISE_BAND)
+
+        # model against the transistors
+        model_far = levels(parameters)
+        model_inl = inl(model_far)
+        transistor_inl = endpoint_fit(far)[1]
+        difference, code = agreement(model_inl, transistor_inl)
+        instance_inl = instances(parameters, YIELD_INSTANCES, YIELD_SEED)
+        parts = noise_parts(noise)
+        model_noise = total_noise(noise)
+    except ValueError as error:
+        raise SystemExit(f"model: {error}") from None
+
+    np.savetxt(run / "model_inl.txt", np.column_stack([np.arange(CODES), transistor_inl, model_inl]),
+               header="code transistor_inl_lsb model_inl_lsb")
+    worst_inl = np.array([worst(row) for row in instance_inl])
+    np.savetxt(run / "yield_inl.txt", np.column_stack([np.arange(YIELD_INSTANCES), worst_inl]),
+               fmt=["%d", "%.6f"], header=f"instance worst_inl_lsb, sigma(Iu)/Iu {parameters.sigma_unit:.5f}, seed {YIELD_SEED}")
+
+    print("model: noise is a .noise estimate of the circuit held at code 128, without clocking", file=sys.stderr)
+    figure("inl_agreement_lsb", abs(difference))
+    figure("agreement_code", code)
+    figure("yield_pct", yield_pct(instance_inl))
+    figure("model_inl_lsb", abs(worst(model_inl)))
+    figure("transistor_inl_lsb", abs(worst(transistor_inl)))
+    figure("yield_worst_inl_lsb", float(np.max(np.abs(worst_inl))))
+    figure("noise_mv", 1e3 * model_noise)
+    figure("noise_dac_mv", 1e3 * parts["dac"])
+    figure("noise_output_mv", 1e3 * parts["output"])
+    figure("noise_whole_mv", 1e3 * whole_noise)
+    figure("start_mv", 1e3 * model_far[0])
+    figure("start_transistor_mv", 1e3 * far[0])
+    figure("span_mv", 1e3 * (model_far[-1] - model_far[0]))
+    figure("span_transistor_mv", 1e3 * (far[-1] - far[0]))
+    figure("loop_offset_mv", 1e3 * parameters.loop_offset)
+    figure("segment_ratio", float(parameters.ratio(level)))
+    figure("unit_current_ua", 1e6 * operating_point["bias_current_a"] / REFERENCE_UNITS)
+    figure("unit_rout_gohm", 1e-9 * output_resistance(unit_sweep[0], unit_sweep[1], TOP_LEVEL))
+    figure("sigma_unit_pct", 100 * parameters.sigma_unit)
+    figure("buffer_offset_mv", 1e3 * float(parameters.buffer(level)))
+    offsets = parameters.buffer(dac_levels(parameters))
+    figure("buffer_offset_change_mv", 1e3 * float(offsets.max() - offsets.min()))
+    figure("cpu_blocks_minutes", cpu_blocks / 60)
+    figure("cpu_sweep_minutes", cpu_sweep / 60)
+    figure("cpu_noise_minutes", cpu_noise / 60)
+    figure("cpu_minutes", cpu_seconds() / 60)
+
+
+if __name__ == "__main__":
+    main()
