@@ -196,6 +196,7 @@ def whole_noise_deck(header, netlist, code=NOISE_CODE):
 .option sparse rshunt=1e12
 
 .control
+alter @vreference[acmag] = 1
 noise v(far) vreference {NOISE_SWEEP}
 setplot noise1
 wrdata noise_whole.txt onoise_spectrum
