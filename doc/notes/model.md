@@ -1,0 +1,71 @@
+# Model of errors and noise
+
+The model (loud/model.py) gives the far-end level of code n at start trim t as
+
+    V(n, t) = (112 + t + n) * (Vref + Vos) / 255 * ratio(V) * unit(V) + buffer(V)
+
+with V the level of out_dac, solved as a fixed point because the ratio and unit terms depend on it. Each unit's current error enters the count of units as a weight (1 + e), and the mean error of the 15 reference units divides it. The terms are listed below.
+
+| Term | Meaning |
+|---|---|
+| Vos | offset of the reference loop, V(rbias) less vref |
+| ratio(V) | 17 times the load's resistance at level V over the reference segment's resistance at the loop's level |
+| unit(V) | current of a unit at output level V over the mean current of the reference units, which carries the unit's finite output resistance |
+| buffer(V) | the buffer's output less its input, against the input level, which carries its offset and its gain in unity gain |
+| sigma(Iu)/Iu | the relative current error of one unit, drawn for every unit of an instance |
+
+Noise is modelled at code 128 as two uncorrelated parts on one frequency grid: the current density of the array's output (its units and vtoi together) through the transimpedance from out_dac to the far end, and the density at the far end of the load segments, the buffer and the buffer's bias. Each part is integrated from 1 kHz to 1 GHz.
+
+## Extraction
+
+The model bench (loud/bench_model.py, bench model in signoff/loud.toml) runs every block simulation at the corner through the header and netlist that signoff writes, on the project's subcircuits and the extracted array. vtoi biases every block as it does in the whole circuit, from vref through 100 ohm. Ideal sources only hold a block's output at a level or drive the buffer's input.
+
+| Parameter | Block simulation | Method |
+|---|---|---|
+| Vos | vtoi on matched_resistors, operating point | V(rbias) less V(vref) |
+| reference current, R_bias | the same, an ammeter in series with the bias segment | R_bias = V(rbias) / I, and the reference current I / 15 |
+| unit(V) | a unit_cell on vtoi's vbp_array and vcp, its output on a source swept from 0.25 V to 1.0 V in 5 mV steps | the swept current over the reference current |
+| ratio(V) | the load segments of the same bank on the swept source | 17 * V / I_load over R_bias |
+| buffer(V) | ramp_buffer in unity gain on the column load, nbias from vtoi, input swept from 0.28 V to 0.96 V in 5 mV steps | far-end level less input |
+| sigma(Iu)/Iu | 256 unit cells on vtoi's lines, outputs at 0.6 V, the kit's mismatch on | standard deviation over the mean of the 256 currents |
+| dac noise | vtoi and unit_array at code 128 and trim 16, out_dac held at the model's level of code 128, .noise of the array's current sensed at 1 V/A | current density |
+| output noise and transimpedance | matched_resistors and ramp_buffer on the column load, the array's current from a noiseless source into out_dac, nbias from vtoi | .noise at the far end, and .ac of the far end for 1 A into out_dac |
+
+The kit switches its device mismatch on with `.param MC_MM_SWITCH=1` and draws one value for every device instance from the generator that `.option seed` starts. The header signoff writes for a corner without samples has the switch at 0, so the bench writes a copy with the switch at 1 and seed 1 for the mismatch deck alone. Because vtoi's own mismatch moves every cell's current together, it cancels in sigma over mean.
+
+The noise decks select the Sparse solver, because KLU breaks .noise in this build of ngspice.
+
+The whole circuit's static sweep is the bench's own, built and read with the same staircase deck and reader as the static bench, without mismatch. The whole circuit's noise is a .noise run at code 128, as in the noise bench.
+
+## Figures
+
+The bench prints the agreement of the model's INL with the transistors' INL (both end-point fit, worst difference over every code), the yield of 1000 model instances within 0.5 LSB (unit errors drawn with numpy's default_rng at seed 20240), the model's noise beside the whole circuit's .noise estimate, and the model's start before trim beside the transistors' code 0 at trim 16. The run folder keeps model_inl.txt (code, transistor INL, model INL) and yield_inl.txt (the worst INL of each instance).
+
+The yield draws the units' errors alone. The buffer's offset change under mismatch and the segments' mismatch are not drawn, so the yield is optimistic by what they add (the buffer's offset moved by up to 0.55 mV across the range in one sample of the static sweep).
+
+## Results at tt
+
+`signoff sim signoff/loud.toml model --corner tt` ran from 04:48 to 05:04 UTC on 2026-12-24, on the extracted array, with both rows met. The run folder is build/signoff/loud.sim.model/spec/model/tt.
+
+| Figure | Model | Transistors |
+|---|---|---|
+| worst INL, end-point fit | 0.0082 LSB | 0.0181 LSB |
+| INL agreement, worst code | 0.0104 LSB at code 113 | |
+| start before trim, trim 16 | 301.11 mV | 301.11 mV |
+| span | 599.76 mV | 599.76 mV |
+| noise at code 128, 1 kHz to 1 GHz | 0.128 mV (0.062 mV of the array's current, 0.112 mV of the output stage) | 0.123 mV, .noise estimate |
+| yield within 0.5 LSB, 1000 instances | 100 %, worst instance 0.218 LSB | |
+
+The parameters were a loop offset of -0.19 mV, a unit current of 1.499 uA with 2.87 Gohm of output resistance at 0.94 V, a segment ratio of 1.0000 at code 128, a buffer offset of 18 uV that changes by 11 uV over the ramp, and sigma(Iu)/Iu of 0.687 % over 256 cells.
+
+The run took 22.7 CPU-minutes: 2.4 for the block simulations, 19.1 for the two staircases of the static sweep and 1.2 for the whole circuit's .noise run.
+
+## Planted fault
+
+The fault miller_input_well_on_vdd ties the well of miller_amp's input device xinn to vdd instead of the shared tail. Body effect raises that device's threshold, and the V-to-I loop settles with an offset. On a patched copy the startup bench at tt gave a loop error of 4.40 % against its limit of 1 % (0.032 % without the fault in the CI run), so the row startup fails. The blocks deck of the model on the patched netlist moved the model's loop offset from -0.19 mV to +26.49 mV, its start from 301.11 mV to 314.50 mV and its span from 599.76 mV to 626.43 mV. The startup bench was run at tt alone, and the model's whole bench was not run on the patched copy.
+
+## Failures met
+
+The whole circuit's .noise run first stopped with "doAnalyses: ac input not found", because the whole-circuit deck gives vreference a DC value only. The noise deck sets `alter @vreference[acmag] = 1` before the analysis.
+
+Every point of the blocks' DC sweeps falls into dynamic gmin stepping, as the whole circuit's .dc does, so the blocks deck takes about 85 s for its 151 points of the unit's sweep and 137 of the buffer's. The figures were not affected, and the deck was left so.
