@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from loud import CODES
+from loud.bench_noise import block_noise, read_parts
 from loud.decks import (HALVES, ROOT, TRIM_NOMINAL, active_netlist, port_lines, read_staircase, simulate,
                         simulate_all, staircase_deck, whole_circuit)
 from loud.linearity import endpoint_fit, worst
@@ -164,6 +165,38 @@ wrdata noise_dac.txt onoise_spectrum
 """
 
 
+def units_noise_deck(header, netlist, level, gate, cascode, code=NOISE_CODE):
+    return f"""LOUD model block: output current noise of the array's own units at code {code}, its lines held without noise
+.include {header}
+.include {netlist}
+
+vsupply vdd 0 {{vdd}}
+* vtoi's levels of vbp_array and vcp
+vgate vbp_array 0 dc {gate:.6g} ac 1
+vcascode vcp 0 {cascode:.6g}
+
+* out_dac held at its level, the array's current sensed at 1 V/A
+vlevel level 0 {level:.6g}
+vmeter level out_dac 0
+hsense sense 0 vmeter 1
+xarray vdd 0 vbp_array vcp out_dac 0
+{port_lines()}
++ unit_array
+
+{code_pins(code)}
+
+* sparse, because klu breaks .noise
+.option sparse rshunt=1e12
+
+.control
+noise v(sense) vgate {NOISE_SWEEP}
+setplot noise1
+wrdata noise_units.txt onoise_spectrum
+.endc
+.end
+"""
+
+
 def output_noise_deck(header, netlist, current):
     return f"""LOUD model block: noise of the load, the buffer and its bias at the far end, and the gain from out_dac
 {preamble(header, netlist)}
@@ -178,9 +211,13 @@ xcolumns out far column_load
 .option sparse rshunt=1e12
 
 .control
-noise v(far) idac {NOISE_SWEEP}
-setplot noise1
-wrdata noise_output.txt onoise_spectrum
+noise v(far) idac {NOISE_SWEEP} 1
+setplot noise2
+set wr_vecnames
+set wr_singlescale
+wrdata noise_parts.txt all
+unset wr_vecnames
+unset wr_singlescale
 ac {NOISE_SWEEP}
 wrdata transimpedance.txt mag(v(far))
 .endc
@@ -283,14 +320,18 @@ def read_spectrum(path, count=1):
     return frequency, vectors
 
 
-def read_noise(dac_folder, output_folder):
+def read_noise(dac_folder, units_folder, output_folder):
+    """Noise of the parts: the units' own current, vtoi's share of the array's current, and the output stage."""
     frequency, (dac,) = read_spectrum(dac_folder / "noise_dac.txt")
-    output_frequency, (output,) = read_spectrum(output_folder / "noise_output.txt")
+    units_frequency, (units,) = read_spectrum(units_folder / "noise_units.txt")
     gain_frequency, (transimpedance,) = read_spectrum(output_folder / "transimpedance.txt")
-    for other in (output_frequency, gain_frequency):
+    for other in (units_frequency, gain_frequency):
         if other.shape != frequency.shape or not np.allclose(other, frequency, rtol=1e-6):
             raise ValueError("the noise blocks do not share one frequency grid")
-    return Noise(frequency, dac, transimpedance, output)
+    # vtoi and its reference segment move every unit together; the rest is the units' own
+    vtoi = np.sqrt(np.maximum(dac ** 2 - units ** 2, 0.0))
+    output = block_noise(read_parts(output_folder / "noise_parts.txt"))
+    return Noise(frequency, transimpedance, {"units": units, "vtoi": vtoi}, output)
 
 
 def output_resistance(level, current, at):
@@ -324,9 +365,11 @@ def main():
         load = float(np.interp(level, unit_sweep[0], unit_sweep[0] / unit_sweep[2]))
         simulate_all({
             run / "noise_dac": dac_noise_deck(header, netlist, level),
+            run / "noise_units": units_noise_deck(header, netlist, level, operating_point["vbp_array_v"],
+                                                  operating_point["vcp_v"]),
             run / "noise_output": output_noise_deck(header, netlist, level / load),
         })
-        noise = read_noise(run / "noise_dac", run / "noise_output")
+        noise = read_noise(run / "noise_dac", run / "noise_units", run / "noise_output")
         cpu_blocks = cpu_seconds()
 
         # the whole circuit: static sweep without mismatch, then .noise at code 128
@@ -366,8 +409,8 @@ def main():
     figure("transistor_inl_lsb", abs(worst(transistor_inl)))
     figure("yield_worst_inl_lsb", float(np.max(np.abs(worst_inl))))
     figure("noise_mv", 1e3 * model_noise)
-    figure("noise_dac_mv", 1e3 * parts["dac"])
-    figure("noise_output_mv", 1e3 * parts["output"])
+    for part in sorted(parts):
+        figure(f"noise_{part}_mv", 1e3 * parts[part])
     figure("noise_whole_mv", 1e3 * whole_noise)
     figure("start_mv", 1e3 * model_far[0])
     figure("start_transistor_mv", 1e3 * far[0])

@@ -169,34 +169,38 @@ def yield_pct(instance_inl, limit=0.5):
 
 @dataclass
 class Noise:
-    """Noise densities of the parts on one frequency grid, at code 128.
+    """Noise of the parts at code 128.
 
-    dac is the current density of the array's output (its units and vtoi
-    together), transimpedance the gain from a current into out_dac to the
-    far end, and output the density at the far end of the load segments,
-    the buffer and its bias.
+    currents holds the current density (A/sqrt(Hz)) that each part puts into
+    out_dac, on the frequency grid, and transimpedance the gain from a current
+    into out_dac to the far end. output holds the RMS noise at the far end of
+    each part of the output stage, integrated over the band by its own .noise run.
     """
 
     frequency: np.ndarray
-    dac: np.ndarray
     transimpedance: np.ndarray
-    output: np.ndarray
+    currents: dict
+    output: dict
 
     def __post_init__(self):
-        shapes = {np.shape(self.frequency), np.shape(self.dac), np.shape(self.transimpedance), np.shape(self.output)}
+        shapes = {np.shape(self.frequency), np.shape(self.transimpedance)}
+        shapes |= {np.shape(current) for current in self.currents.values()}
         if len(shapes) != 1:
             raise ValueError("noise parts must share one frequency grid")
 
 
 def noise_parts(noise, band=NOISE_BAND):
-    """RMS noise at the far end of the array's current and of the output stage, in V."""
-    return {
-        "dac": integrate_density(noise.frequency, noise.transimpedance * noise.dac, *band),
-        "output": integrate_density(noise.frequency, noise.output, *band),
-    }
+    """RMS noise at the far end of each part, in V."""
+    power = dict.fromkeys([*noise.currents, *noise.output], 0.0)
+    for name, current in noise.currents.items():
+        power[name] += integrate_density(noise.frequency, noise.transimpedance * current, *band) ** 2
+    for name, value in noise.output.items():
+        if not np.isfinite(value) or value < 0:
+            raise ValueError(f"noise of {name} is {value}")
+        power[name] += value ** 2
+    return {name: float(np.sqrt(value)) for name, value in power.items()}
 
 
 def total_noise(noise, band=NOISE_BAND):
     """RMS noise at the far end, the parts uncorrelated."""
-    density = np.hypot(noise.transimpedance * noise.dac, noise.output)
-    return integrate_density(noise.frequency, density, *band)
+    return float(np.sqrt(sum(value ** 2 for value in noise_parts(noise, band).values())))

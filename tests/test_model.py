@@ -7,8 +7,8 @@ from loud import CODES, LSB
 from loud.bench_model import (mismatch_header, parameters_from, read_blocks, read_currents, read_log_values,
                               read_noise, sigma_of)
 from loud.linearity import endpoint_fit
-from loud.model import (Curve, Errors, Noise, Parameters, agreement, dac_levels, inl, instances, levels, total_noise,
-                        trim_units, weights, yield_pct)
+from loud.model import (Curve, Errors, Noise, Parameters, agreement, dac_levels, inl, instances, levels, noise_parts,
+                        total_noise, trim_units, weights, yield_pct)
 
 CASES = Path(__file__).parent / "cases" / "model"
 CODE = np.arange(CODES)
@@ -157,9 +157,22 @@ def test_yield_falls_with_sigma():
 
 def test_noise_parts_add_in_power():
     frequency = np.array([1e3, 1e9])
-    noise = Noise(frequency, np.full(2, 1e-12), np.full(2, 3e3), np.full(2, 4e-9))
-    # 3 nV and 4 nV per root hertz over about 1 GHz
-    assert total_noise(noise) == pytest.approx(5e-9 * np.sqrt(1e9 - 1e3), rel=1e-9)
+    # 1 pA and 1 fA per root hertz into 3 kohm, over about 1 GHz, beside 4 uV of buffer noise
+    noise = Noise(frequency, np.full(2, 3e3), {"units": np.full(2, 1e-12), "vtoi": np.full(2, 1e-15)},
+                  {"buffer": 4e-6, "vtoi": 1e-6})
+    parts = noise_parts(noise)
+    band = np.sqrt(1e9 - 1e3)
+    assert parts["units"] == pytest.approx(3e-9 * band, rel=1e-9)
+    assert parts["vtoi"] == pytest.approx(np.hypot(3e-12 * band, 1e-6), rel=1e-9)
+    assert parts["buffer"] == pytest.approx(4e-6, rel=1e-9)
+    assert total_noise(noise) == pytest.approx(np.sqrt(9e-18 * band ** 2 + 9e-24 * band ** 2 + 17e-12), rel=1e-9)
+
+
+def test_noise_parts_must_share_a_grid():
+    with pytest.raises(ValueError):
+        Noise(np.array([1e3, 1e9]), np.full(2, 1.0), {"units": np.full(3, 1e-12)}, {})
+    with pytest.raises(ValueError):
+        noise_parts(Noise(np.array([1e3, 1e9]), np.full(2, 1.0), {}, {"buffer": np.nan}))
 
 
 def test_sigma_of_known_currents():
@@ -226,10 +239,16 @@ def test_log_values(tmp_path):
         read_log_values(tmp_path / "none.log", ["rbias_v"])
 
 
-def test_noise_blocks_must_share_a_grid():
-    noise = read_noise(CASES / "noise", CASES / "noise")
+def test_noise_blocks():
+    noise = read_noise(CASES / "noise", CASES / "noise", CASES / "noise")
     assert noise.frequency[0] == 1e3
+    # the array's 2 pA at 1 kHz less the units' own 1 pA
+    assert noise.currents["vtoi"][0] == pytest.approx(np.sqrt(3) * 1e-12)
+    assert noise.currents["units"][0] == pytest.approx(1e-12)
+    assert noise.output["buffer"] == pytest.approx(5e-5)
+
+
+@pytest.mark.parametrize("folder", ["noise_other_grid", "noise_missing"])
+def test_bad_noise_blocks_fail(folder):
     with pytest.raises(ValueError):
-        read_noise(CASES / "noise", CASES / "noise_other_grid")
-    with pytest.raises(ValueError):
-        read_noise(CASES / "noise", CASES / "noise_missing")
+        read_noise(CASES / "noise", CASES / folder, CASES / folder)
