@@ -31,6 +31,8 @@ NOISE_SWEEP = "dec 20 1k 1g"
 # generator that .option seed starts; the header that signoff writes for a corner has it at 0.
 MISMATCH_SEED = 1
 MISMATCH_CELLS = 256
+MISMATCH_BUFFERS = 16
+BUFFER_MISMATCH_SWEEP = (0.28, 0.96, 0.01)
 YIELD_INSTANCES = 1000
 YIELD_SEED = 20240
 TOP_LEVEL = 0.94
@@ -129,6 +131,29 @@ vlevel level 0 0.6
 .control
 dc vlevel 0.6 0.6 0.1
 wrdata cells.txt {meters}
+.endc
+.end
+"""
+
+
+def buffer_mismatch_deck(header, netlist, count=MISMATCH_BUFFERS):
+    lines = [f"xbuffer{k} vdd 0 input out{k} out{k} nbias ramp_buffer\nxcolumns{k} out{k} far{k} column_load"
+             for k in range(count)]
+    probes = " ".join(f"v(far{k})" for k in range(count))
+    return f"""LOUD model block: transfer of {count} buffers of a fixed-seed mismatch sample, in unity gain on the column load
+{preamble(header, netlist)}
+xresistors rbias rload 0 matched_resistors
+vload rload 0 0.6
+
+* every buffer biased from vtoi's nbias, their inputs on one swept source
+vinput input 0 0.6
+{chr(10).join(lines)}
+
+.option klu rshunt=1e12
+
+.control
+dc vinput {sweep(BUFFER_MISMATCH_SWEEP)}
+wrdata buffers.txt {probes}
 .endc
 .end
 """
@@ -306,6 +331,12 @@ def parameters_from(operating_point, unit_sweep, buffer_sweep, sigma_unit):
     )
 
 
+def read_buffer_samples(path, count=MISMATCH_BUFFERS):
+    """Output less input of each buffer of the mismatch sample, as curves against the input level."""
+    level, outputs = read_vectors(path, count)
+    return [Curve(level, output - level) for output in outputs]
+
+
 def read_blocks(folder):
     operating_point = read_log_values(folder / "run.log", OPERATING_POINT)
     level, (unit_current, load_current) = read_vectors(folder / "unit.txt", 2)
@@ -349,18 +380,21 @@ def main():
     run = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     print(f"model: corner {os.environ.get('SIGNOFF_CORNER')}, no mismatch in the sweep; the unit's sigma from "
-          f"{MISMATCH_CELLS} cells at seed {MISMATCH_SEED}", file=sys.stderr)
+          f"{MISMATCH_CELLS} cells and {MISMATCH_BUFFERS} buffer curves at seed {MISMATCH_SEED}", file=sys.stderr)
     try:
         netlist = active_netlist(run)
 
         # block simulations
+        mismatched = mismatch_header(header, run)
         simulate_all({
             run / "blocks": blocks_deck(header, netlist),
-            run / "mismatch": mismatch_deck(mismatch_header(header, run), netlist),
+            run / "mismatch": mismatch_deck(mismatched, netlist),
+            run / "buffer_mismatch": buffer_mismatch_deck(mismatched, netlist),
         })
         operating_point, unit_sweep, buffer_sweep = read_blocks(run / "blocks")
         currents = read_currents(run / "mismatch" / "cells.txt", MISMATCH_CELLS)
         parameters = parameters_from(operating_point, unit_sweep, buffer_sweep, sigma_of(currents))
+        parameters.buffer_samples = read_buffer_samples(run / "buffer_mismatch" / "buffers.txt")
         level = float(dac_levels(parameters)[NOISE_CODE])
         load = float(np.interp(level, unit_sweep[0], unit_sweep[0] / unit_sweep[2]))
         simulate_all({
@@ -399,7 +433,8 @@ def main():
                header="code transistor_inl_lsb model_inl_lsb")
     worst_inl = np.array([worst(row) for row in instance_inl])
     np.savetxt(run / "yield_inl.txt", np.column_stack([np.arange(YIELD_INSTANCES), worst_inl]),
-               fmt=["%d", "%.6f"], header=f"instance worst_inl_lsb, sigma(Iu)/Iu {parameters.sigma_unit:.5f}, seed {YIELD_SEED}")
+               fmt=["%d", "%.6f"], header=f"instance worst_inl_lsb, sigma(Iu)/Iu {parameters.sigma_unit:.5f}, "
+                      f"{MISMATCH_BUFFERS} buffer samples in turn, seed {YIELD_SEED}")
 
     print("model: noise is a .noise estimate of the circuit held at code 128, without clocking", file=sys.stderr)
     figure("inl_agreement_lsb", abs(difference))
@@ -422,8 +457,11 @@ def main():
     figure("unit_rout_gohm", 1e-9 * output_resistance(unit_sweep[0], unit_sweep[1], TOP_LEVEL))
     figure("sigma_unit_pct", 100 * parameters.sigma_unit)
     figure("buffer_offset_mv", 1e3 * float(parameters.buffer(level)))
-    offsets = parameters.buffer(dac_levels(parameters))
+    dac = dac_levels(parameters)
+    offsets = parameters.buffer(dac)
     figure("buffer_offset_change_mv", 1e3 * float(offsets.max() - offsets.min()))
+    changes = [np.ptp(sample(dac)) for sample in parameters.buffer_samples]
+    figure("buffer_sample_offset_change_mv", 1e3 * max(changes))
     figure("cpu_blocks_minutes", cpu_blocks / 60)
     figure("cpu_sweep_minutes", cpu_sweep / 60)
     figure("cpu_noise_minutes", cpu_noise / 60)

@@ -75,6 +75,8 @@ class Parameters:
     buffer: Curve = field(default_factory=lambda: Curve.constant(0.0))
     # sigma(Iu)/Iu of one unit cell
     sigma_unit: float = 0.0
+    # the buffer curves of mismatch samples, which the instances take in turn
+    buffer_samples: list = field(default_factory=list)
 
 
 @dataclass
@@ -128,10 +130,18 @@ def dac_levels(parameters, trim=TRIM_NOMINAL, errors=None):
     return level
 
 
-def levels(parameters, trim=TRIM_NOMINAL, errors=None):
-    """Far-end level of every code."""
+def levels(parameters, trim=TRIM_NOMINAL, errors=None, buffers=None):
+    """Far-end level of every code.
+
+    buffers gives a buffer curve for each instance of errors, in place of the nominal one.
+    """
     dac = dac_levels(parameters, trim, errors)
-    return dac + parameters.buffer(dac)
+    if buffers is None:
+        return dac + parameters.buffer(dac)
+    dac = np.atleast_2d(dac)
+    if len(buffers) != dac.shape[0]:
+        raise ValueError(f"{len(buffers)} buffer curves for {dac.shape[0]} instances")
+    return dac + np.array([buffer(row) for buffer, row in zip(buffers, dac)])
 
 
 def inl(levels_of_codes):
@@ -153,9 +163,11 @@ def agreement(model_inl, transistor_inl):
 
 
 def instances(parameters, count, seed, trim=TRIM_NOMINAL):
-    """INL of count instances whose unit errors are drawn with sigma_unit from a fixed seed."""
+    """INL of count instances, unit errors drawn with sigma_unit from a fixed seed and the buffer samples in turn."""
     errors = Errors.draw(parameters.sigma_unit, count, np.random.default_rng(seed))
-    return inl(levels(parameters, trim, errors))
+    samples = parameters.buffer_samples
+    buffers = [samples[index % len(samples)] for index in range(count)] if samples else None
+    return inl(levels(parameters, trim, errors, buffers))
 
 
 def yield_pct(instance_inl, limit=0.5):

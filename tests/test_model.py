@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from loud import CODES, LSB
-from loud.bench_model import (mismatch_header, parameters_from, read_blocks, read_currents, read_log_values,
-                              read_noise, sigma_of)
+from loud.bench_model import (mismatch_header, parameters_from, read_blocks, read_buffer_samples, read_currents,
+                              read_log_values, read_noise, sigma_of)
 from loud.linearity import endpoint_fit
 from loud.model import (Curve, Errors, Noise, Parameters, agreement, dac_levels, inl, instances, levels, noise_parts,
                         total_noise, trim_units, weights, yield_pct)
@@ -155,6 +155,22 @@ def test_yield_falls_with_sigma():
     assert instances(Parameters(sigma_unit=0.007), 20, 5) == pytest.approx(low[:20])
 
 
+def test_instances_take_the_buffer_samples_in_turn():
+    # a bow of 0.6 LSB in every second buffer sample
+    bowed = Curve(np.linspace(0.2, 1.0, 81), 0.6 * LSB * (1 - ((np.linspace(0.2, 1.0, 81) - 0.601) / 0.3) ** 2))
+    flat = Curve.constant(1e-3)
+    instance_inl = instances(Parameters(buffer_samples=[flat, bowed]), 10, 3)
+    assert yield_pct(instance_inl) == pytest.approx(50.0)
+    assert np.max(np.abs(instance_inl[1::2]), axis=1) == pytest.approx([0.6] * 5, rel=0.01)
+    assert np.max(np.abs(instance_inl[0::2])) < 1e-9
+
+
+def test_buffer_curves_must_match_the_instances():
+    errors = Errors.draw(0.0, 3, np.random.default_rng(1))
+    with pytest.raises(ValueError):
+        levels(Parameters(), errors=errors, buffers=[Curve.constant(0.0)] * 2)
+
+
 def test_noise_parts_add_in_power():
     frequency = np.array([1e3, 1e9])
     # 1 pA and 1 fA per root hertz into 3 kohm, over about 1 GHz, beside 4 uV of buffer noise
@@ -226,6 +242,17 @@ def test_currents_of_cells():
         read_currents(CASES / "cells.txt", 4)
     with pytest.raises(ValueError):
         read_currents(CASES / "cells_reversed.txt", 3)
+
+
+def test_buffer_samples():
+    samples = read_buffer_samples(CASES / "buffers.txt", 2)
+    assert samples[0](0.5) == pytest.approx(1e-4)
+    assert samples[1](0.28) == pytest.approx(-2e-4)
+    assert samples[1](0.96) == pytest.approx(3e-4)
+    with pytest.raises(ValueError):
+        read_buffer_samples(CASES / "buffers.txt", 3)
+    with pytest.raises(ValueError):
+        read_buffer_samples(CASES / "buffers_two_scales.txt", 2)
 
 
 def test_log_values(tmp_path):
