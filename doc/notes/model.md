@@ -13,8 +13,9 @@ with V the level of out_dac, solved as a fixed point because the ratio and unit 
 | unit(V) | current of a unit at output level V over the mean current of the reference units, which carries the unit's finite output resistance |
 | buffer(V) | the buffer's output less its input, against the input level, which carries its offset and its gain in unity gain |
 | sigma(Iu)/Iu | the relative current error of one unit, drawn for every unit of an instance |
+| buffer samples | buffer(V) of 16 buffers under mismatch, which the yield's instances take in turn |
 
-Noise is modelled at code 128 as two uncorrelated parts on one frequency grid: the current density of the array's output (its units and vtoi together) through the transimpedance from out_dac to the far end, and the density at the far end of the load segments, the buffer and the buffer's bias. Each part is integrated from 1 kHz to 1 GHz.
+Noise is modelled at code 128 as uncorrelated parts, each integrated from 1 kHz to 1 GHz. The units' own current noise and vtoi's share of the array's current (the reference loop, its segment and the 100 kohm filter, which move every unit together) reach the far end through the transimpedance from out_dac. The load segments, the buffer, the column ladder and vtoi's share through the buffer's bias are taken at the far end of the output stage.
 
 ## Extraction
 
@@ -28,10 +29,12 @@ The model bench (loud/bench_model.py, bench model in signoff/loud.toml) runs eve
 | ratio(V) | the load segments of the same bank on the swept source | 17 * V / I_load over R_bias |
 | buffer(V) | ramp_buffer in unity gain on the column load, nbias from vtoi, input swept from 0.28 V to 0.96 V in 5 mV steps | far-end level less input |
 | sigma(Iu)/Iu | 256 unit cells on vtoi's lines, outputs at 0.6 V, the kit's mismatch on | standard deviation over the mean of the 256 currents |
-| dac noise | vtoi and unit_array at code 128 and trim 16, out_dac held at the model's level of code 128, .noise of the array's current sensed at 1 V/A | current density |
-| output noise and transimpedance | matched_resistors and ramp_buffer on the column load, the array's current from a noiseless source into out_dac, nbias from vtoi | .noise at the far end, and .ac of the far end for 1 A into out_dac |
+| buffer samples | 16 copies of ramp_buffer in unity gain, each on its own column load, nbias from vtoi, inputs swept from 0.28 V to 0.96 V in 10 mV steps, the kit's mismatch on | far-end level less input, for each copy |
+| array current noise | vtoi and unit_array at code 128 and trim 16, out_dac held at the model's level of code 128, .noise of the array's current sensed at 1 V/A | current density of the units and vtoi together |
+| units' own noise | unit_array alone, vbp_array and vcp held by noiseless sources at vtoi's levels from the operating point, otherwise as above | current density; vtoi's share is the array's density less this one, in power |
+| output noise and transimpedance | matched_resistors and ramp_buffer on the column load, the array's current from a noiseless source into out_dac, nbias from vtoi | .noise at the far end, integrated for each block as the noise bench groups it, and .ac of the far end for 1 A into out_dac |
 
-The kit switches its device mismatch on with `.param MC_MM_SWITCH=1` and draws one value for every device instance from the generator that `.option seed` starts. The header signoff writes for a corner without samples has the switch at 0, so the bench writes a copy with the switch at 1 and seed 1 for the mismatch deck alone. Because vtoi's own mismatch moves every cell's current together, it cancels in sigma over mean.
+The kit switches its device mismatch on with `.param MC_MM_SWITCH=1` and draws one value for every device instance from the generator that `.option seed` starts. The header signoff writes for a corner without samples has the switch at 0, so the bench writes a copy with the switch at 1 and seed 1 for the two mismatch decks alone. Because vtoi's own mismatch moves every cell's current together, it cancels in sigma over mean.
 
 The noise decks select the Sparse solver, because KLU breaks .noise in this build of ngspice.
 
@@ -41,11 +44,11 @@ The whole circuit's static sweep is the bench's own, built and read with the sam
 
 The bench prints the agreement of the model's INL with the transistors' INL (both end-point fit, worst difference over every code), the yield of 1000 model instances within 0.5 LSB (unit errors drawn with numpy's default_rng at seed 20240), the model's noise beside the whole circuit's .noise estimate, and the model's start before trim beside the transistors' code 0 at trim 16. The run folder keeps model_inl.txt (code, transistor INL, model INL) and yield_inl.txt (the worst INL of each instance).
 
-The yield draws the units' errors alone. The buffer's offset change under mismatch and the segments' mismatch are not drawn, so the yield is optimistic by what they add (the buffer's offset moved by up to 0.55 mV across the range in one sample of the static sweep).
+Each instance draws every unit's error and takes the next of the 16 buffer curves. The segments' mismatch is not drawn, because the 17 load segments in parallel change the gain alone, which the end-point fit removes. The buffer's 16 curves repeat, so the yield's tail rests on 16 draws of the buffer and not 1000.
 
 ## Results at tt
 
-`signoff sim signoff/loud.toml model --corner tt` ran from 04:48 to 05:04 UTC on 2026-12-24, on the extracted array, with both rows met. The run folder is build/signoff/loud.sim.model/spec/model/tt.
+`signoff sim signoff/loud.toml model --corner tt` ran from 05:31 to 05:48 UTC on 2026-12-24 on commit 57bc7e0, on the extracted array, with both rows met. The run folder is build/signoff/loud.sim.model/spec/model/tt.
 
 | Figure | Model | Transistors |
 |---|---|---|
@@ -53,12 +56,12 @@ The yield draws the units' errors alone. The buffer's offset change under mismat
 | INL agreement, worst code | 0.0104 LSB at code 113 | |
 | start before trim, trim 16 | 301.11 mV | 301.11 mV |
 | span | 599.76 mV | 599.76 mV |
-| noise at code 128, 1 kHz to 1 GHz | 0.128 mV (0.062 mV of the array's current, 0.112 mV of the output stage) | 0.123 mV, .noise estimate |
-| yield within 0.5 LSB, 1000 instances | 100 %, worst instance 0.218 LSB | |
+| noise at code 128, 1 kHz to 1 GHz | 0.128 mV | 0.123 mV, .noise estimate |
+| yield within 0.5 LSB, 1000 instances | 100 %, worst instance 0.264 LSB | |
 
-The parameters were a loop offset of -0.19 mV, a unit current of 1.499 uA with 2.87 Gohm of output resistance at 0.94 V, a segment ratio of 1.0000 at code 128, a buffer offset of 18 uV that changes by 11 uV over the ramp, and sigma(Iu)/Iu of 0.687 % over 256 cells.
+The model's noise is 0.103 mV from the buffer, 0.053 mV from the units' own noise, 0.036 mV from vtoi, 0.031 mV from the column ladder and 0.028 mV from the load segments. The parameters were a loop offset of -0.19 mV, a unit current of 1.499 uA with 2.87 Gohm of output resistance at 0.94 V, a segment ratio of 1.0000 at code 128, a buffer offset of 18 uV that changes by 11 uV over the ramp, and sigma(Iu)/Iu of 0.687 % over 256 cells. The buffer curves of the mismatch sample change by up to 0.53 mV over the ramp.
 
-The run took 22.7 CPU-minutes: 2.4 for the block simulations, 19.1 for the two staircases of the static sweep and 1.2 for the whole circuit's .noise run.
+The run took 29.7 CPU-minutes: 5.7 for the block simulations (2.4 of them for the 16 buffers under mismatch), 22.7 for the two staircases of the static sweep and 1.3 for the whole circuit's .noise run. The sweep took 19.1 and 21.2 CPU-minutes in two earlier runs of the same deck at tt, as the machine's load changed.
 
 ## Planted fault
 
@@ -67,5 +70,7 @@ The fault miller_input_well_on_vdd ties the well of miller_amp's input device xi
 ## Failures met
 
 The whole circuit's .noise run first stopped with "doAnalyses: ac input not found", because the whole-circuit deck gives vreference a DC value only. The noise deck sets `alter @vreference[acmag] = 1` before the analysis.
+
+The output stage's noise2 plot first held only onoise_total, so the reader of the noise bench found no sources to group. ngspice lists each device's integrated noise only when the .noise line has its points-per-summary field, so the deck ends its noise line with 1, as the noise bench does.
 
 Every point of the blocks' DC sweeps falls into dynamic gmin stepping, as the whole circuit's .dc does, so the blocks deck takes about 85 s for its 151 points of the unit's sweep and 137 of the buffer's. The figures were not affected, and the deck was left so.
