@@ -13,7 +13,7 @@ import numpy as np
 
 from loud import CODES
 from loud.bench_noise import block_noise, read_parts
-from loud.decks import (HALVES, ROOT, TRIM_NOMINAL, active_netlist, port_lines, read_staircase, simulate,
+from loud.decks import (ROOT, TRIM_NOMINAL, active_netlist, port_lines, read_staircase, simulate,
                         simulate_all, staircase_deck, whole_circuit)
 from loud.linearity import endpoint_fit, worst
 from loud.model import (LOAD_SEGMENTS, NOISE_BAND, REFERENCE_UNITS, Curve, Noise, Parameters, agreement, dac_levels,
@@ -22,6 +22,11 @@ from loud.noise import integrate_density
 from loud.waves import figure, read_columns, read_vectors
 
 PROBES = ["v(far)", "v(xdut.out_dac)"]
+
+# signoff reaches this bench after the long ones, when memory is free, so its sweep runs as four
+# staircases of 64 codes beside the block decks, four simulations at a time
+QUARTERS = tuple((first, first + 63) for first in range(0, CODES, 64))
+SIMULATIONS_AT_ONCE = 4
 NOISE_CODE = 128
 UNIT_SWEEP = (0.25, 1.0, 0.005)
 BUFFER_SWEEP = (0.28, 0.96, 0.005)
@@ -371,11 +376,6 @@ def output_resistance(level, current, at):
     return float(-1.0 / np.interp(at, level, slope))
 
 
-def cpu_seconds():
-    times = os.times()
-    return times.children_user + times.children_system
-
-
 def main():
     run = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -384,37 +384,37 @@ def main():
     try:
         netlist = active_netlist(run)
 
-        # block simulations
+        # block simulations beside the whole circuit's sweep and .noise at code 128
         mismatched = mismatch_header(header, run)
-        simulate_all({
+        blocks = {
             run / "blocks": blocks_deck(header, netlist),
             run / "mismatch": mismatch_deck(mismatched, netlist),
             run / "buffer_mismatch": buffer_mismatch_deck(mismatched, netlist),
-        })
+        }
+        sweep = {run / f"codes{first}": staircase_deck(header, netlist, first, last, PROBES) for first, last in QUARTERS}
+        cpu = simulate_all({**blocks, **sweep, run / "noise_whole": whole_noise_deck(header, netlist)},
+                           at_once=SIMULATIONS_AT_ONCE)
+
         operating_point, unit_sweep, buffer_sweep = read_blocks(run / "blocks")
         currents = read_currents(run / "mismatch" / "cells.txt", MISMATCH_CELLS)
         parameters = parameters_from(operating_point, unit_sweep, buffer_sweep, sigma_of(currents))
         parameters.buffer_samples = read_buffer_samples(run / "buffer_mismatch" / "buffers.txt")
         level = float(dac_levels(parameters)[NOISE_CODE])
         load = float(np.interp(level, unit_sweep[0], unit_sweep[0] / unit_sweep[2]))
-        simulate_all({
+        noise_blocks = {
             run / "noise_dac": dac_noise_deck(header, netlist, level),
             run / "noise_units": units_noise_deck(header, netlist, level, operating_point["vbp_array_v"],
                                                   operating_point["vcp_v"]),
             run / "noise_output": output_noise_deck(header, netlist, level / load),
-        })
+        }
+        cpu.update(simulate_all(noise_blocks, at_once=len(noise_blocks)))
         noise = read_noise(run / "noise_dac", run / "noise_units", run / "noise_output")
-        cpu_blocks = cpu_seconds()
+        cpu_blocks = sum(cpu[folder] for folder in [*blocks, *noise_blocks])
+        cpu_sweep = sum(cpu[folder] for folder in sweep)
+        cpu_noise = cpu[run / "noise_whole"]
 
-        # the whole circuit: static sweep without mismatch, then .noise at code 128
-        simulate_all({run / f"codes{first}": staircase_deck(header, netlist, first, last, PROBES)
-                      for first, last in HALVES})
-        cpu_sweep = cpu_seconds() - cpu_blocks
-        simulate(run / "noise_whole", whole_noise_deck(header, netlist))
-        cpu_noise = cpu_seconds() - cpu_blocks - cpu_sweep
-
-        halves = [read_staircase(run / f"codes{first}", first, last, len(PROBES)) for first, last in HALVES]
-        far = np.concatenate([half[0] for half in halves])
+        quarters = [read_staircase(run / f"codes{first}", first, last, len(PROBES)) for first, last in QUARTERS]
+        far = np.concatenate([quarter[0] for quarter in quarters])
         frequency, (whole,) = read_spectrum(run / "noise_whole" / "noise_whole.txt")
         whole_noise = integrate_density(frequency, whole, *NOISE_BAND)
 
@@ -465,7 +465,7 @@ def main():
     figure("cpu_blocks_minutes", cpu_blocks / 60)
     figure("cpu_sweep_minutes", cpu_sweep / 60)
     figure("cpu_noise_minutes", cpu_noise / 60)
-    figure("cpu_minutes", cpu_seconds() / 60)
+    figure("cpu_minutes", sum(cpu.values()) / 60)
 
 
 if __name__ == "__main__":

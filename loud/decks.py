@@ -130,25 +130,34 @@ def read_staircase(folder, first, last, count):
 
 
 def simulate(folder, text):
-    """Run one deck in its own folder with ngspice on one thread; fail on any error."""
+    """Run one deck in its own folder with ngspice on one thread; fail on any error.
+
+    Returns the CPU seconds that ngspice used.
+    """
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     (folder / "run.sp").write_text(text)
     log = folder / "run.log"
     began = clock.monotonic()
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    print(f"{folder.name}: ngspice exit {result.returncode} after {clock.monotonic() - began:.0f} s", file=sys.stderr)
-    if result.returncode != 0:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        # wait4 gives this child's own CPU, which the parallel runs would otherwise mix
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"{folder.name}: ngspice exit {process.returncode} after {clock.monotonic() - began:.0f} s, {cpu:.0f} s of CPU",
+          file=sys.stderr)
+    if process.returncode != 0:
         raise SystemExit(f"{folder.name}: ngspice failed, see {log}")
     text = log.read_text(errors="replace")
     for marker in ("Error", "error:", "Timestep too small", "simulation interrupted"):
         if marker in text:
             raise SystemExit(f"{folder.name}: '{marker}' in {log}")
+    return cpu
 
 
-def simulate_all(decks):
-    """Run {folder: deck text} in the order given, SIMULATIONS_AT_ONCE at a time."""
-    with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
-        for job in [pool.submit(simulate, folder, text) for folder, text in decks.items()]:
-            job.result()
+def simulate_all(decks, at_once=SIMULATIONS_AT_ONCE):
+    """Run {folder: deck text} in the order given, at_once at a time; return {folder: CPU seconds}."""
+    with ThreadPoolExecutor(max_workers=at_once) as pool:
+        jobs = {folder: pool.submit(simulate, folder, text) for folder, text in decks.items()}
+        return {folder: job.result() for folder, job in jobs.items()}
