@@ -117,7 +117,7 @@ Both attempts above scale the change, and neither reaches the budget at sample 3
 | worst | 0.083 | 0.096 | 0.087 |
 | rms | 0.043 | 0.049 | 0.047 |
 
-Run folders build/runs/c_tt, c_ss_cold and c_ff_hot. The netlist has three devices fewer, so these are new draws, and the offsets at 0.28 V differ from those of the other runs even though the NMOS pair is off there. A second draw of eight at tt (`--seed 2`, build/runs/c_tt_seed2) gave at most 0.057 mV and 0.033 mV rms, with offsets from -3.9 mV to 3.6 mV. What remains is close to a straight line over the range (sample 2 at tt falls from -1.089 mV to -1.172 mV in even steps), which the end-point fit of the INL takes out as gain error, and it does not follow the offset (correlation under 0.5).
+Run folders build/runs/c_tt, c_ss_cold and c_ff_hot. The netlist has three devices fewer, so these are new draws, and the offsets at 0.28 V differ from those of the other runs even though the NMOS pair is off there. A second draw of eight at tt (`--seed 2`, build/runs/c_tt_seed2) gave at most 0.057 mV and 0.033 mV rms, with offsets from -3.9 mV to 3.6 mV, where the present buffer with the same seeds (build/runs/base_tt_seed2) gave 0.459 mV worst, 0.281 mV rms and three samples over the budget. What remains is close to a straight line over the range (sample 2 at tt falls from -1.089 mV to -1.172 mV in even steps), which the end-point fit of the INL takes out as gain error, and it does not follow the offset (correlation under 0.5).
 
 The worst open-loop gain from 0.28 V to 0.96 V over the eight samples is 86.2 dB at tt, 87.1 dB at ss_cold and 82.1 dB at ff_hot, each at least as high as the present buffer's, so the PMOS pair alone holds the 80 dB line of the INL budget at the three corners. The buffer bench's gain at 0.96 V rises by about 2 dB at each corner.
 
