@@ -147,6 +147,8 @@ Run folders build/runs/stab_buffer_{a,c}_{tt,ss_cold,ff_hot}, stab_base_tt, stab
 
 Only attempt c, the NMOS pair removed, meets 0.235 mV at every sample and corner that was run (at most 0.096 mV, at ss_cold, over 8 samples at each of tt, ss_cold and ff_hot and 8 more at tt). Attempts a and b miss at sample 3 at all three corners. These are block bench results on a copy of the cell, and cells/ramp_buffer.spice is unchanged.
 
+One whole-circuit run of attempt c was made, the static sweep at tt without mismatch on the schematic array (`signoff sim signoff/loud.toml static --corner tt --samples 0 --schematic -j 1` from build/scratch/c, run folder build/runs/static_c_tt, 17.7 CPU-minutes). It gave 0.014 LSB of INL, 0.004 LSB of DNL, a span of 599.7 mV and an offset change of 0.015 mV, against 0.013 mV for the present buffer without mismatch.
+
 Before attempt c can land, the whole circuit must be run again with it, because every figure of the datasheet comes from the present buffer:
 
 - static at tt, ss_cold and ff_hot, and at tt with the 8 mismatch samples (inl, dnl, span, span_mismatch and the static sweep's offset_change_mv);
