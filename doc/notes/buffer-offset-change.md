@@ -143,13 +143,66 @@ The stability deck stab_buffer ran on the whole circuit with the schematic array
 
 Run folders build/runs/stab_buffer_{a,c}_{tt,ss_cold,ff_hot}, stab_base_tt, stab_buffer_base_{ss_cold,ff_hot}, buffer_{base,a,c}_{tt,ss_cold,ff_hot} and cost_{base,a,c}_tt. The larger pair costs little besides about 0.2 pF more on out_dac near the bottom of the range, which lengthens the out_dac time constant (1.57 kohm into about 2.5 pF) by some 8 %. Removing the pair costs about 0.8 MHz of loop bandwidth at mid-code and leaves every figure above far inside its limit. The settling errors are all below 0.05 LSB against 0.5 LSB, and their differences are of the order of the ringing that the 50 ns sample point catches.
 
+## Attempt d, NMOS tail at a quarter
+
+The specification describes the buffer as a complementary-input folded-cascode OTA in unity gain, so attempt c changes the specified architecture and cannot land. Attempt d keeps the NMOS pair at 4/1 and cuts its tail to a quarter. In build/scratch/d the line
+
+    xntail ntail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+
+became
+
+    xntail ntail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+which is one of the 2/2 fingers of the sink line instead of four. A scratch operating-point deck without mismatch (build/scratch/tailcheck, not committed) put a sense source in the tail's drain. At tt the tail carries 1.00 uA at an input of 0.6 V and 1.06 uA at 0.9 V, against 4.06 uA and 4.78 uA for the present four fingers, so the ratio is 0.25 at mid-range and 0.22 at the top. At ss_cold it is 0.99 uA at 0.9 V and at ff_hot 1.15 uA.
+
+| Sample | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 | 0.049 | 0.044 | 0.081 |
+| 2 | 0.055 | 0.041 | 0.065 |
+| 3 | 0.167 | 0.158 | 0.170 |
+| 4 | 0.047 | 0.055 | 0.069 |
+| 5 | 0.136 | 0.130 | 0.117 |
+| 6 | 0.028 | 0.022 | 0.038 |
+| 7 | 0.071 | 0.075 | 0.049 |
+| 8 | 0.041 | 0.054 | 0.033 |
+| worst | 0.167 | 0.158 | 0.170 |
+| rms | 0.088 | 0.085 | 0.089 |
+
+Offset change in mV. Run folders build/runs/d_tt, d_ss_cold and d_ff_hot. The netlist has the same devices as the present one, so the draws are those of the base runs and of attempts a and b, and samples 3 and 5, which missed before, now reach 0.17 mV and 0.14 mV. A second draw of eight at tt (`--seed 2`, build/runs/d_seed2_tt) gave at most 0.140 mV and 0.094 mV rms, where the present buffer on the same draw (build/runs/base_tt_seed2) gave 0.459 mV and 0.281 mV rms. The end-to-end change still follows the offset at 0.28 V, with a slope of -0.038 at tt and ss_cold and -0.033 at ff_hot (correlation -0.63, -0.67 and -0.54), about half that of attempt a.
+
+The worst open-loop gain from 0.28 V to 0.96 V over the eight samples is 85.9 dB at tt, 86.7 dB at ss_cold and 81.5 dB at ff_hot, against 85.9 dB, 85.3 dB and 81.5 dB for the present buffer. At tt and ff_hot it sits at 0.28 V, where the NMOS pair is off.
+
+| Figure | Corner | Present | d, quarter tail |
+|---|---|---|---|
+| phase margin (deg), worst of codes 0, 128, 255 | tt | 62.5 | 62.5 |
+| | ss_cold | 62.2 | 62.2 |
+| | ff_hot | 59.6 | 59.6 |
+| loop bandwidth at code 128 (MHz) | tt | 14.9 | 14.4 |
+| | ss_cold | 13.2 | 12.7 |
+| | ff_hot | 15.5 | 14.7 |
+| settle_error_lsb, one LSB at mid-code, 50 ns | tt | 0.0004 | 0.003 |
+| | ff_hot | 0.004 | 0.017 |
+| settle_error_lsb at nbias 8 uA | tt | 0.023 | 0.016 |
+| | ff_hot | 0.028 | 0.043 |
+| retrace_ns | tt | 168 | 167 |
+| | ff_hot | 179 | 181 |
+| noise_mv at far, 1 kHz to 1 GHz | tt | 0.108 | 0.109 |
+| | ff_hot | 0.120 | 0.121 |
+| gain at 0.96 V, buffer bench (dB) | tt | 89.2 | 90.8 |
+| | ff_hot | 89.7 | 91.3 |
+| buffer supply (uA) | tt | 180.6 | 177.7 |
+
+Run folders build/runs/stab_buffer_d_{tt,ss_cold,ff_hot} and buffer_d_{tt,ff_hot}, with the present buffer's from the table above. stab_buffer ran from the copy on the whole circuit with the schematic array, as before. The phase margins do not move, and the loop bandwidth at mid-code falls by about 0.5 MHz to 0.8 MHz, as the NMOS pair's share of the input transconductance falls. The settling errors stay below 0.05 LSB against 0.5 LSB, and the buffer bench was not run at ss_cold.
+
 ## Status
 
-Only attempt c, the NMOS pair removed, meets 0.235 mV at every sample and corner that was run (at most 0.096 mV, at ss_cold, over 8 samples at each of tt, ss_cold and ff_hot and 8 more at tt). Attempts a and b miss at sample 3 at all three corners. These are block bench results on a copy of the cell, and cells/ramp_buffer.spice is unchanged.
+Attempt d, the NMOS tail at a quarter with the 4/1 pair kept, meets 0.235 mV at every sample and corner that was run, at most 0.170 mV (ff_hot, sample 3) over 8 samples at each of tt, ss_cold and ff_hot and 8 more at tt. It keeps the complementary input that the specification names, leaves the phase margins as they are, keeps the settling errors and the noise far inside their limits, and saves about 3 uA. The margin is not large. The rms is near 0.09 mV at each corner and on both draws at tt, so the budget is about 2.7 times the rms, and a larger draw would be needed before any yield is claimed. Attempt d2 (the quarter tail with the 16/4 pair) was not run, because d met the budget at every sample.
 
-One whole-circuit run of attempt c was made, the static sweep at tt without mismatch on the schematic array (`signoff sim signoff/loud.toml static --corner tt --samples 0 --schematic -j 1` from build/scratch/c, run folder build/runs/static_c_tt, 17.7 CPU-minutes). It gave 0.014 LSB of INL, 0.004 LSB of DNL, a span of 599.7 mV and an offset change of 0.015 mV, against 0.013 mV for the present buffer without mismatch.
+Attempt c, the NMOS pair removed, met it with more margin (at most 0.096 mV), but it changes the specified architecture. Attempts a and b miss at sample 3 at all three corners. These are block bench results on copies of the cell, and cells/ramp_buffer.spice is unchanged.
 
-Before attempt c can land, the whole circuit must be run again with it, because every figure of the datasheet comes from the present buffer:
+One whole-circuit run of attempt c was made, the static sweep at tt without mismatch on the schematic array (`signoff sim signoff/loud.toml static --corner tt --samples 0 --schematic -j 1` from build/scratch/c, run folder build/runs/static_c_tt, 17.7 CPU-minutes). It gave 0.014 LSB of INL, 0.004 LSB of DNL, a span of 599.7 mV and an offset change of 0.015 mV, against 0.013 mV for the present buffer without mismatch. No whole-circuit static run of attempt d was made.
+
+Before attempt d can land, the whole circuit must be run again with it, because every figure of the datasheet comes from the present buffer:
 
 - static at tt, ss_cold and ff_hot, and at tt with the 8 mismatch samples (inl, dnl, span, span_mismatch and the static sweep's offset_change_mv);
 - ramp at every corner (settling, step error and power);
