@@ -6,7 +6,7 @@ RTL := rtl/loud_logic.sv
 SIGNOFF_JOBS ?= 5
 ARRAY_JOBS ?= 1
 
-.PHONY: all setup rtl netlists layout test ramp flow signoff lock clean
+.PHONY: all setup rtl netlists layout test ramp flow plots signoff lock clean
 
 all: rtl netlists
 
@@ -56,6 +56,20 @@ ramp: setup rtl layout
 # the logic through the kit's OpenROAD flow; the activity bench for its power comes from rtl
 flow: setup rtl
 	signoff sim signoff/loud.toml flow --corner tt
+
+# the datasheet's curves from a finished make signoff; the trim sweeps read every code on the
+# decks of the trim bench's first mismatch sample at each corner, outside CI
+SPEC ?= build/signoff/loud/spec
+plots:
+	sweeps=""; for corner in tt ss_cold ff_hot; do \
+	  $(PYTHON) scripts/trim_sweep.py $(SPEC)/trim/$${corner}_temp_27_sample_1 build/trim_sweep/$$corner & \
+	  sweeps="$$sweeps $$!"; \
+	done; for sweep in $$sweeps; do wait $$sweep || exit 1; done
+	$(PYTHON) scripts/plot_datasheet.py linearity $(SPEC) doc/plots/inl_dnl.png
+	$(PYTHON) scripts/plot_datasheet.py noise $(SPEC) doc/plots/noise_density.png
+	$(PYTHON) scripts/plot_datasheet.py trim build/trim_sweep doc/plots/start_trim.png
+	$(PYTHON) scripts/plot_datasheet.py yield $(SPEC) doc/plots/model_inl.png
+	$(PYTHON) scripts/plot_ramp.py $(SPEC)/ramp/tt doc/plots/ramp_far_end.png
 
 # the drawn array's configuration runs beside the whole circuit's, and its report follows
 signoff: rtl layout

@@ -21,8 +21,10 @@ xptail tail pref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=
 xp1 folda inp tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=24 ad=69.6 as=69.6 pd=494 ps=494
 xp2 foldb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=24 ad=69.6 as=69.6 pd=494 ps=494
 
-* nmos pair, starved to a twentieth of the pmos tail
-xntail ntail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+* nmos pair, starved to about a hundredth of the pmos tail
+* once it conducts, the offset moves by its share of the input gm times the offset of the rest,
+* so its tail is held near 1 uA
+xntail ntail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1 topa inp ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2 topb inn ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
