@@ -81,6 +81,7 @@ signoff: rtl layout
 	signoff run -j $(ARRAY_JOBS) signoff/unit_array.toml > build/ci/unit_array.signoff.txt 2>&1 & array=$$!; \
 	signoff run -j $(SIGNOFF_JOBS) signoff/loud.toml; loud=$$?; \
 	wait $$array; status=$$?; cat build/ci/unit_array.signoff.txt; \
+	echo "open items, signoff/pending:"; cat signoff/pending; \
 	test $$loud -eq 0 && test $$status -eq 0
 
 # the locked limits, copied unchanged

@@ -31,10 +31,10 @@ is not built yet, the row says so and the item is on the pending list.
        moves from one pair's to the mean of both: a step with a sigma near 0.54 LSB.
      - serious
      - The PMOS low-Vt pair, its well tied to its source, carries 0.28 V to 0.96 V at every
-       corner. The NMOS pair runs at a tenth of the PMOS tail current.
+       corner. The NMOS pair runs at about a hundredth of the PMOS tail current (row 30).
      - inl_mismatch (8 samples at typical); the static bench prints the buffer's offset change
-       across the range (offset_change_mv). The 8-sample static sweep at ff_hot outside CI has
-       not been run yet.
+       across the range (offset_change_mv); the block bench buffer_offset at 8 samples and three
+       corners.
    * - 3
      - A ramp could restart during the retrace.
      - With run low for one clock, code 0 would last 100 ns while the far end is still about
@@ -45,8 +45,9 @@ is not built yet, the row says so and the item is on the pending list.
        does.
      - The ramp bench drops run for exactly one clock after the top code and judges the start
        level at the end of the hold and the first 20 steps of the second ramp; it prints the
-       retrace settling time and its margin to the hold. The logic bench with run raised during
-       the hold, run falling mid-ramp and reset mid-ramp is not built yet (pending).
+       retrace settling time and its margin to the hold. logic_bench drives run high at every
+       clock of the hold, drops run mid-ramp and pulses rst_n mid-ramp, and checks the four clocks
+       of code 0 before each ramp.
    * - 4
      - vtoi could rest at zero current.
      - With vdd ramping from 0 V the gate line follows vdd, and an amplifier biased from the
@@ -74,8 +75,8 @@ is not built yet, the row says so and the item is on the pending list.
      - moderate
      - unit_on and code leave the same register stage.
      - The ramp bench decodes code at every clock edge, requires the expected sequence, and judges
-       the far end against the settled level of that code. The logic bench's popcount check on
-       every cycle is not built yet (pending).
+       the far end against the settled level of that code. logic_bench checks on every cycle that
+       the popcount of unit_on equals the decoded code.
    * - 7
      - The INL budget had no margin.
      - The contributors summed to 0.51 LSB against 0.5 LSB, and a 1 % unit sigma gave a model
@@ -83,7 +84,7 @@ is not built yet, the row says so and the item is on the pending list.
      - moderate
      - The source grew to 4.1 um by 8.2 um, the buffer's gain to above 80 dB, and the NMOS pair is
        starved.
-     - inl_mismatch at 8 samples; model_yield is pending with the model.
+     - inl_mismatch at 8 samples; model_yield (stretch) over 1000 instances of the model.
    * - 8
      - The logic's power was under half its real value.
      - dfxtp_1 takes about 40 fJ a cycle, so 255 output flops at 10 MHz draw about 0.1 mW.
@@ -107,8 +108,8 @@ is not built yet, the row says so and the item is on the pending list.
      - serious
      - code[7:0] is Gray coded, straight from its own flops in the output register, so one bit
        changes a step.
-     - The ramp bench decodes the Gray code at every edge. The logic bench, not built yet, must
-       decode it and check that exactly one bit changes per ramp step (pending).
+     - The ramp bench decodes the Gray code at every edge. logic_bench decodes it on every cycle
+       and checks that exactly one bit changes per ramp step.
    * - 11
      - No block owned the gradient-cancelling switching order.
      - If unit_on[k] meant the k-th unit to switch in the logic and a physical site in the layout,
@@ -117,8 +118,8 @@ is not built yet, the row says so and the item is on the pending list.
      - moderate
      - unit_on[k] is high exactly when the count is above k. Only the array's placement maps k to
        a symmetric site.
-     - The logic bench, not built yet, must check the full unit_on vector on every cycle (pending).
-       The array bench array_map reads the drawn site map back from the extracted netlist and
+     - logic_bench checks the full unit_on vector against the count on every cycle. The array
+       bench array_map reads the drawn site map back from the extracted netlist and
        checks that every unit_on line reaches exactly one site.
 
 Review of the first landed circuit and of the plan for the drawn array
@@ -193,7 +194,8 @@ hand. Rows 12 to 22 came from that reading; rows 23 to 25 were met while buildin
      - A reset test with run at X proves nothing on RTL.
      - An if on an X run takes its else branch.
      - run is X only while rst_n is low.
-     - The reset test, not built yet (pending).
+     - logic_reset, on the RTL and on the routed netlist with the kit's cell models, with run
+       held at 0 and at 1 after the release.
    * - 23
      - The stability decks read a leading phase as a large margin.
      - With miller_amp's capacitor on the mirror's diode node, stab_vtoi printed 257 degrees.
@@ -213,7 +215,7 @@ hand. Rows 12 to 22 came from that reading; rows 23 to 25 were met while buildin
        85 C, and eight mismatch samples at ff_hot.
      - Nothing missed. The unit's output resistance is 0.89 Gohm at ss, 85 C against the 1 Gohm of
        the INL budget, and the buffer's offset change reaches 0.23 LSB in one sample against its
-       0.10 LSB share (pending).
+       0.10 LSB share (row 30).
      - The note on the crossing runs.
    * - 26
      - The array bench's .dc on the array extracted with resistance cannot finish in CI.
@@ -246,3 +248,45 @@ hand. Rows 12 to 22 came from that reading; rows 23 to 25 were met while buildin
      - The ramp runs as one transient from reset through the retrace and 20 steps of a second ramp,
        beside its two staircases: 43.1 CPU-minutes at tt against 45.3 for the segments.
      - The note on the ramp bench's CPU time and segments; the bench's tests on a synthetic ramp.
+
+Findings while building the model, the logic's benches and the flow
+--------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 22 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 30
+     - The buffer's offset moved by more than its INL share under mismatch.
+     - Once the starved NMOS pair conducts it takes about 7 % of the input transconductance, and
+       the offset moves by that share times the offset of the rest of the amplifier, up to
+       0.55 mV (0.23 LSB) in one static sample against the 0.10 LSB share. A 16/4 pair left
+       0.255 mV and a halved tail 0.311 mV on the block bench.
+     - The NMOS tail at a quarter, about 1 uA, with the 4/1 pair kept: at most 0.170 mV over
+       8 samples at each corner on the block bench. Removing the pair met it too, but the
+       specification names a complementary input.
+     - The block bench buffer_offset; offset_change_mv of the static bench at 8 samples
+       (at most 0.220 mV over the eight samples in the CI run of commit a5dcc03); the note on the buffer's offset change.
+   * - 31
+     - A reset test on RTL alone cannot see a register without reset.
+     - With the hold register's reset removed by hand, the RTL gave no unknown output while the
+       gate-level netlist gave 153,488.
+     - The reset test runs on the routed netlist with the kit's functional cell models as well.
+     - logic_reset.
+   * - 32
+     - The flow exits cleanly with routing faults left.
+     - A run cut to one routing iteration left 174 DRC errors and returned 0.
+     - The flow bench counts the detailed router's DRC report, the antenna check and the slew,
+       capacitance and fanout violators at both corners itself.
+     - flow_violations; the flow bench's tests on cut and garbled reports.
+   * - 33
+     - Hold at the fast corner is repaired on estimated wiring.
+     - The flow's margin of 0.1 ns left 0.093 ns after extraction at the fast Liberty.
+     - None needed: the slack is positive at both corners with the 5 % derate. A larger
+       HOLD_SLACK_MARGIN is the lever if it falls.
+     - flow_hold_slack.

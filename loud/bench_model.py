@@ -168,12 +168,9 @@ def code_pins(code):
     return f"{TRIM_NOMINAL}\n\n* output register at code {code}\n.param code = {code}\n.include {ROOT}/benches/parts/code_register.spice"
 
 
-def dac_noise_deck(header, netlist, level, code=NOISE_CODE):
-    return f"""LOUD model block: output current noise of the array at code {code} on vtoi's lines
-{preamble(header, netlist)}
-xresistors rbias level 0 matched_resistors
-
-* out_dac held at its level, the array's current sensed at 1 V/A
+def sensed_array_noise(level, code, source, output):
+    """The array at a code with out_dac held at level, and .noise of its current referred to source."""
+    return f"""* out_dac held at its level, the array's current sensed at 1 V/A
 vlevel level 0 {level:.6g}
 vmeter level out_dac 0
 hsense sense 0 vmeter 1
@@ -187,12 +184,20 @@ xarray vdd 0 vbp_array vcp out_dac 0
 .option sparse rshunt=1e12
 
 .control
-noise v(sense) vreference {NOISE_SWEEP}
+noise v(sense) {source} {NOISE_SWEEP}
 setplot noise1
-wrdata noise_dac.txt onoise_spectrum
+wrdata {output} onoise_spectrum
 .endc
 .end
 """
+
+
+def dac_noise_deck(header, netlist, level, code=NOISE_CODE):
+    return f"""LOUD model block: output current noise of the array at code {code} on vtoi's lines
+{preamble(header, netlist)}
+xresistors rbias level 0 matched_resistors
+
+{sensed_array_noise(level, code, "vreference", "noise_dac.txt")}"""
 
 
 def units_noise_deck(header, netlist, level, gate, cascode, code=NOISE_CODE):
@@ -205,26 +210,7 @@ vsupply vdd 0 {{vdd}}
 vgate vbp_array 0 dc {gate:.6g} ac 1
 vcascode vcp 0 {cascode:.6g}
 
-* out_dac held at its level, the array's current sensed at 1 V/A
-vlevel level 0 {level:.6g}
-vmeter level out_dac 0
-hsense sense 0 vmeter 1
-xarray vdd 0 vbp_array vcp out_dac 0
-{port_lines()}
-+ unit_array
-
-{code_pins(code)}
-
-* sparse, because klu breaks .noise
-.option sparse rshunt=1e12
-
-.control
-noise v(sense) vgate {NOISE_SWEEP}
-setplot noise1
-wrdata noise_units.txt onoise_spectrum
-.endc
-.end
-"""
+{sensed_array_noise(level, code, "vgate", "noise_units.txt")}"""
 
 
 def output_noise_deck(header, netlist, current):

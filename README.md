@@ -23,43 +23,54 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit bebb26e with an empty HOME, 2026-12-24 from 01:19 to 02:20 UTC (61.0 minutes on 8 cores, call it the CI run). Its whole-circuit configuration ended SIGNOFF OPEN with every failure on the pending list, and its array configuration ended SIGNOFF PASS.
+The figures below come from `.ci/run` on a clean clone of commit a5dcc03 with an empty HOME, 2026-12-24 from 06:03 to 07:21 UTC (78.0 minutes on 8 cores, call it the CI run). Both configurations ended SIGNOFF PASS.
 
 Every whole-circuit figure is on the extracted array (capacitance only) with the other blocks as schematics with estimated wire loads outside the array; signoff labels such a mixed netlist "schematic". The array's rows are on its extraction with resistance. Where a row has mismatch samples, the tt column gives the worst of its samples at tt.
 
 | Row | Limit | tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
-| inl | at most 0.5 LSB | 0.0181 | 0.0224, ss_cold | extracted array | met |
-| inl_mismatch | at most 0.5 LSB | 0.180 | 0.180, tt sample 3 | extracted array | met |
-| dnl | at most 0.25 LSB | 0.0079 | 0.0091, ss_cold | extracted array | met |
-| dnl_mismatch | at most 0.25 LSB | 0.0220 | 0.0220, tt sample 1 | extracted array | met |
-| span | 582 to 618 mV | 599.76 | 599.49, ss_cold | extracted array | met |
-| span_mismatch (the project's own) | 582 to 618 mV | 597.6 to 601.0 | 597.62, tt sample 3 | extracted array | met |
-| settling | at most 0.5 LSB | 0.0354 | 0.0551, ss_cold | extracted array | met |
+| inl | at most 0.5 LSB | 0.0182 | 0.0244, ss_cold | extracted array | met |
+| inl_mismatch | at most 0.5 LSB | 0.165 | 0.165, tt sample 3 | extracted array | met |
+| dnl | at most 0.25 LSB | 0.0087 | 0.0098, ss_cold | extracted array | met |
+| dnl_mismatch | at most 0.25 LSB | 0.0223 | 0.0223, tt sample 6 | extracted array | met |
+| span | 582 to 618 mV | 599.75 | 599.48, ss_cold | extracted array | met |
+| span_mismatch (the project's own) | 582 to 618 mV | 597.5 to 601.0 | 597.46, tt sample 3 | extracted array | met |
+| settling | at most 0.5 LSB | 0.0338 | 0.0540, ss_cold | extracted array | met |
 | ramp_typical | at most 0.5 LSB | 0.0070 | 0.0070, tt | extracted array | met |
 | ramp_corners | at most 0.5 LSB | 0.0070 | 0.0223, ss_cold | extracted array | met |
-| power | at most 2.2 mW | 1.624 | 1.624, tt only | extracted array | met |
+| power | at most 2.2 mW | 1.621 | 1.621, tt only | extracted array | met |
 | start_trimmed | at most 1 LSB | 0.380 | 0.430, ss_cold sample 2 | extracted array | met |
 | start_drift (stretch) | at most 2 LSB | 0.074 | 0.100, ss_cold sample 3 | extracted array | met |
-| noise (.noise estimate) | at most 0.47 mV | 0.123 | 0.132, ff_hot | extracted array | met |
+| noise (.noise estimate) | at most 0.47 mV | 0.123 | 0.133, ff_hot | extracted array | met |
 | vtoi_stability | at least 45 deg | 66.4 | 60.6, ff_hot | extracted array | met |
 | buffer_stability | at least 45 deg | 62.7 | 59.8, ff_hot | extracted array | met |
 | startup | at most 1 % | 0.032 | 0.072, ss_cold | extracted array | met |
+| model_agreement | at most 0.2 LSB | 0.0102 | tt only | model against the extracted array | met |
+| model_yield (stretch) | at least 99 % | 100 | tt only | model | met |
+| logic_bench | 0 failures | 0 | no corner | RTL | met |
+| logic_reset | 0 unknowns | 0 | no corner | RTL and routed netlist | met |
+| flow_violations | 0 | 0 | slow and fast Liberty | routed logic | met |
+| flow_setup_slack | at least 0 ns | 8.31 | 8.31, slow Liberty | routed logic | met |
+| flow_hold_slack | at least 0 ns | 0.093 | 0.093, fast Liberty | routed logic | met |
 | array_inl | at most 0.5 LSB | 0.0120 | 0.0146, ss_cold | array with resistance | met |
 | array_gradient_x (the project's own) | at most 0.1 LSB | 0.0073 | corner-free | array with resistance | met |
 | array_gradient_y (the project's own) | at most 0.1 LSB | 0.0054 | corner-free | array with resistance | met |
 | array_coupling (the project's own) | at most 2.5 fF | 1.54 | corner-free | array with resistance | met |
-| model_agreement, model_yield | | | | | pending, the model is not built yet |
-| logic_bench, logic_reset | | | | | pending, not built yet |
-| flow_violations, flow_setup_slack, flow_hold_slack | | | | | pending, not built yet |
 
-The array's DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 3,200 devices and 266 ports. Both planted faults were caught in the CI run: miller_amp's compensation on the mirror's diode node fails vtoi_stability (-137 deg at tt), and the ramp rows filled in row order fail array_gradient_y (0.318 LSB). The mismatch samples drew other values than in the CI run of commit 9600da3 (inl_mismatch 0.138 there), most likely because the 688 shorted dummies are no longer in the netlist and ngspice draws each instance's mismatch in netlist order; the rows were met in both.
+The array's DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 3,200 devices and 266 ports. The four planted faults were caught in the CI run:
 
-The power at tt is 1.482 mW of analog supply over the full ramp and 0.142 mW for the logic. The logic's figure is OpenSTA's report_power on the synthesised netlist with the kit's typical Liberty and the switching activity of an RTL run through the ramp bench's own sequence; it has no clock tree or wires yet. The retrace settles within half an LSB of the start in 181 ns at tt and 224 ns at ss_cold, inside the four-clock hold of 400 ns. Settling is judged as the worst error from 60 ns after each edge to the next edge, over the whole first ramp and 20 steps of a second one. Noise is a .noise estimate of the circuit held at code 128, because ngspice has no periodic noise analysis.
+| Fault | Slip | Caught by |
+|---|---|---|
+| miller_cap_wrong_node | miller_amp's compensation on the mirror's diode node | vtoi_stability, -137 deg at tt |
+| site_rows_in_order | the ramp rows of the array filled in row order | array_gradient_y, 0.318 LSB |
+| miller_input_well_on_vdd | the well of one miller_amp input device on vdd; it moves the model's loop offset from -0.19 mV to +26.5 mV | startup, 1.36 % to 9.73 % |
+| hold_one_clock_short | the hold after run falls one clock short | logic_bench, 10,171 failures |
+
+The power at tt is 1.479 mW of analog supply over the full ramp and 0.142 mW for the logic. The logic's figure is OpenSTA's report_power on the synthesised netlist with the kit's typical Liberty and the switching activity of an RTL run through the ramp bench's own sequence, without clock tree or wires. The flow bench gives 0.226 mW for the routed logic with its clock tree and extracted wires and the same activity. With that figure the total would be 1.705 mW, 0.084 mW more and still 0.50 mW inside the limit; the power row keeps the synthesis figure because benches share no results. The retrace settles within half an LSB of the start in 181 ns at tt and 220 ns at ss_cold, inside the four-clock hold of 400 ns. Settling is judged as the worst error from 60 ns after each edge to the next edge, over the whole first ramp and 20 steps of a second one. Noise is a .noise estimate of the circuit held at code 128, because ngspice has no periodic noise analysis. The buffer's NMOS tail was cut to a quarter in commit a5dcc03, so the buffer's offset now moves by at most 0.220 mV over the range in the eight samples (0.550 mV before), within the 0.10 LSB that the INL budget gives it (the note "ramp_buffer offset change across the range").
 
 ![far end of the ramp at tt](doc/plots/ramp_far_end.png)
 
-The plot is drawn by scripts/plot_ramp.py from the ramp bench's tt run in the CI run, on the extracted array. `make ramp` draws the same plot from a fresh run.
+The plot is drawn by scripts/plot_ramp.py from the ramp bench's tt run in the CI run, on the extracted array. `make ramp` draws the same plot from a fresh run. The datasheet holds the other curves.
 
 ## Drawn array
 
@@ -79,7 +90,7 @@ because 15 * 17 = 255. The span is Vref to first order, whatever the sheet resis
 
 ## Operation
 
-While run is low the logic holds code 0 and the output rests at the start level. With run high each rising clk edge advances the count by one and exactly one more ramp unit turns on. The count stops at 255. When run falls, code 0 is loaded on the next edge and the output retraces to the start. The logic then holds code 0 for four clocks whatever run does, because the retrace takes 161 ns to 224 ns (ff_hot to ss_cold, in the CI run). rst_n clears the logic asynchronously and is released through a two-stage synchroniser, after which the same hold applies.
+While run is low the logic holds code 0 and the output rests at the start level. With run high each rising clk edge advances the count by one and exactly one more ramp unit turns on. The count stops at 255. When run falls, code 0 is loaded on the next edge and the output retraces to the start. The logic then holds code 0 for four clocks whatever run does, because the retrace takes 164 ns to 220 ns (ff_hot to ss_cold, in the CI run). rst_n clears the logic asynchronously and is released through a two-stage synchroniser, after which the same hold applies.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -95,7 +106,23 @@ While run is low the logic holds code 0 and the output rests at the start level.
 
 unit_on[k] is high exactly when the count is above k. The array's placement alone maps k to a physical site. code[7:0] is Gray coded straight from its own flops, because each column memory latches it at its own comparator's instant, and a binary carry could leave a memory far from either neighbouring code.
 
-The trim procedure is a successive approximation on trim[4:0] at 27 C: each bit from the top down is kept if the start lies at or below 300 mV with it set, and the last code is then compared with the next one above, keeping the nearer.
+The start is trimmed once at final test by a successive approximation on trim[4:0] at 27 C, written out for a production tester in the document "Start trim procedure". The datasheet, "LOUD ramp generator", gives the pins, the operating conditions, every row with its worst figure and the main curves.
+
+## Logic
+
+loud_logic is checked by three benches of its own, each outside the analog corners.
+
+| Bench | What it runs | Figure |
+|---|---|---|
+| logic | benches/logic/loud_logic_tb.sv in Icarus: a reference model in the testbench, directed sequences (run raised at each clock of the hold, run falling and rst_n pulsed mid-ramp, at 255 and in the hold) and a fixed-seed random run and rst_n sequence, 45,301 clocks and about 207,000 checks | failures of any check: unit_on equals count > k for every k, popcount equals the decoded code, one code bit changes a step, the stop at 255, four clocks of code 0 before every ramp |
+| reset | benches/logic/reset_tb.sv in Icarus on the RTL and on the routed netlist with the kit's functional cell models, from X flops, rst_n held long or pulsed, run X only while rst_n is low and then held at 0 or 1 | unknown output bits on every clock for 300 clocks after the release |
+| flow | the kit's OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc), then OpenSTA on the routed netlist with its parasitics at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, one corner at a time, with a 5 % derate | violations after routing, worst setup and hold slack, routed area, and the routed logic's power with its clock tree |
+
+The flow's set-up and the traps met on the way are in the note "Logic through the OpenROAD flow". The reset bench runs the flow again in its own folder, because benches share no results.
+
+## Model
+
+loud/model.py models the far-end level of every code as the transfer function above with each unit's current error, the units' output resistance, the load's voltage coefficient, the reference loop's offset and the buffer's offset and gain against the level, and the output noise as the sum of its parts. The model bench takes every parameter from block simulations that it runs itself at the corner on the kit's devices and the extracted array, runs its own static sweep of the whole circuit without mismatch, and prints the agreement of the two INLs over every code and the yield of 1000 instances with unit and buffer mismatch. How each parameter is extracted is in the note "Model of errors and noise".
 
 ## Set-up and use
 
@@ -104,22 +131,26 @@ Two commands set up a fresh machine and run everything:
     make ramp     # the whole ramp at typical; writes doc/plots/ramp_far_end.png
     make test     # the tests, then signoff run on every configuration in signoff/
 
-Both install the Python packages of requirements.txt, build the logic from source (Icarus Verilog, and Yosys for the power estimate) and draw the array (`make layout`, Magic). They need ngspice with d_cosim and Icarus support, Yosys, OpenSTA, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification from the project's benches, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which also lists the parts not built yet. CI runs `.ci/run`, which installs what is missing and runs `make test`.
+Both install the Python packages of requirements.txt, build the logic from source (Icarus Verilog, and Yosys for the power estimate) and draw the array (`make layout`, Magic). They need ngspice with d_cosim and Icarus support, Yosys, OpenSTA, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification from the project's benches, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which also lists the parts not built yet. CI runs `.ci/run`, which installs what is missing and runs `make test`. After `make test`, `make plots` draws the datasheet's curves from that run (SPEC=build/signoff/loud/spec), with a sweep of every trim code on the trim bench's decks.
 
 ## Benches
 
-Every row of the specification has its bench in signoff/loud.toml, and every bench there runs the whole circuit: loud_ramp with its column load, vref through 100 ohm, the code and trim pins through a real source impedance, and the extracted array. signoff/unit_array.toml holds the array's own benches. The CPU of one run in the CI run, from the benches' own cpu_minutes where they print it, is:
+Every row of the specification has its bench in signoff/loud.toml. Every analog bench there runs the whole circuit: loud_ramp with its column load, vref through 100 ohm, the code and trim pins through a real source impedance, and the extracted array. The logic, reset and flow benches run the logic alone, and signoff/unit_array.toml holds the array's own benches. The CPU of one run in the CI run, from the benches' own cpu_minutes where they print it, is:
 
 | Bench | Simulations a run | CPU a run (min) | Runs in CI |
 |---|---|---|---|
-| ramp | 3, two at a time: the ramp beside two staircases | 44.0 / 42.4 / 41.5 at tt / ss_cold / ff_hot | 3 |
-| static | 2, side by side | 20.8 / 19.2 / 18.4 at tt / ss_cold / ff_hot, 17.3 to 20.3 for the samples | 11 |
-| trim | 1, in pipe mode | 1.9 to 2.4, from its own log of ngspice's CPU | 15 |
-| stab_buffer, stab_vtoi, noise, startup | 1 | not printed; 1.0 to 2.5 minutes of wall time each, from the times of each run's deck and log | 3 each |
+| ramp | 3, two at a time: the ramp beside two staircases | 50.1 / 48.5 / 46.5 at tt / ss_cold / ff_hot | 3 |
+| static | 2, side by side | 21.1 / 19.3 / 18.5 at tt / ss_cold / ff_hot, 20.3 to 21.6 for the samples | 11 |
+| model | 9, four at a time: four staircases of 64 codes, the block decks and the whole circuit's .noise, then three noise decks | 24.8 (19.4 of them the staircases), 7.3 minutes of wall time | 1 |
+| trim | 1, in pipe mode | 2.0 to 2.9, from its own log of ngspice's CPU | 15 |
+| stab_buffer, stab_vtoi, noise, startup | 1 | not printed; 1.0 to 2.8 minutes of wall time each, from the times of each run's deck and log | 3 each |
+| flow | the kit's OpenROAD flow on two threads, then OpenSTA | 3.3, 2.3 minutes of wall time | 1 |
+| reset | the same flow, then Icarus | 3.2 | 1 |
+| logic | Icarus | seconds | 1 |
 | array_map | none, reads the netlist | seconds | 1 |
-| array | 1 | 5.8 / 12.4 / 1.7 at tt / ss_cold / ff_hot | 3 |
+| array | 1 | 7.5 / 13.6 / 2.0 at tt / ss_cold / ff_hot | 3 |
 
-The CI run took 61.0 minutes of wall time on 8 cores, just over the 60 minutes aimed at; the whole circuit's spec check took 3477 s, and the array's configuration ran beside it and ended first. Each whole-circuit simulation on the drawn array holds about 1.8 GB once the ring's 688 shorted dummies are left out, so signoff runs the whole circuit with five jobs and the array's configuration beside it with one (the note "CPU of the whole circuit on the drawn array"). signoff runs the static bench's eleven runs before the ramp's three, and the ramp's transient, about 26 CPU-minutes alone, then sets the end. The ramp runs as one transient from reset through the retrace, the hold and 20 steps of a second ramp, beside the two staircases that give the settled levels. Four segments with the count preset were used before; on the drawn array they misjudged settling by up to 0.04 LSB, because vbp_array carries a slow memory of the ramp, and they saved no CPU (the note "Ramp bench: CPU time and segments"). The array bench's sweep falls back to gmin stepping at nearly every point, which sets its CPU at ss_cold (the note "Array bench").
+The CI run took 78.0 minutes of wall time on 8 cores, over the 60 minutes aimed at; the whole circuit's spec check took 4256 s and its faults 399 s, and the array's configuration ran beside it and ended first. Each whole-circuit simulation on the drawn array holds about 1.8 GB once the ring's 688 shorted dummies are left out, so signoff runs the whole circuit with five jobs and the array's configuration beside it with one (the note "CPU of the whole circuit on the drawn array"). signoff takes the benches in the order of the rows that they serve, so the static bench's eleven runs go first and the ramp's three start about 29 minutes in; each ramp's transient then takes about 32 minutes of wall time beside the other runs, and the model, the logic's benches and the faults follow. The benches need about 470 CPU-minutes for the whole circuit and about 50 more for the array, which is 65 minutes on 8 cores even when every core is busy, so CI cannot meet 60 minutes without cutting the CPU of each whole-circuit time point (the same note records what was tried). The ramp runs as one transient from reset through the retrace, the hold and 20 steps of a second ramp, beside the two staircases that give the settled levels. Four segments with the count preset were used before; on the drawn array they misjudged settling by up to 0.04 LSB, because vbp_array carries a slow memory of the ramp, and they saved no CPU (the note "Ramp bench: CPU time and segments"). The array bench's sweep falls back to gmin stepping at nearly every point, which sets its CPU at ss_cold (the note "Array bench").
 
 ## Layout of the repository
 
@@ -128,8 +159,9 @@ The CI run took 61.0 minutes of wall time on 8 cores, just over the 60 minutes a
 | cells/ | one subcircuit a block; unit_array and loud_ramp are generated by scripts/ |
 | layout/ | the Magic script that draws unit_array |
 | rtl/ | loud_logic and its d_cosim wrapper |
-| benches/ | ngspice decks, generated bench parts and the activity bench of the logic |
-| loud/ | measurements, bench scripts and the trim procedure |
+| benches/ | ngspice decks, generated bench parts, and the logic's testbenches |
+| flow/ | the set-up of the kit's OpenROAD flow for loud_logic |
+| loud/ | measurements, bench scripts, the model and the trim search |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review table and notes on design failures met on the way |
+| doc/ | the datasheet, the trim procedure, the design review table, the plots and notes on design failures met on the way |

@@ -208,3 +208,8 @@ Before attempt d can land, the whole circuit must be run again with it, because 
 - ramp at every corner (settling, step error and power);
 - stab_buffer with the drawn array at every corner;
 - noise at every corner, and trim with its samples, since the offset moves the start.
+
+## Landed
+
+Attempt d is in cells/ramp_buffer.spice (xntail at w=2 l=2 nf=1) from commit a5dcc03. In the CI run of that commit (`.ci/run` on a clean clone, 2026-12-24 from 06:03 UTC) the static bench's offset_change_mv was at most 0.220 mV over the eight mismatch samples at tt (sample 7, which read 0.550 mV with the old tail), and 0.013 mV to 0.031 mV at the three corners without mismatch. The worst INL over the samples fell from 0.180 LSB to 0.165 LSB. Every other row of the whole circuit was judged on the new tail in the same run.
+

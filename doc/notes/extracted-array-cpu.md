@@ -38,3 +38,9 @@ Two CI runs on clean clones followed, both with an empty HOME and five jobs for 
 | commit bebb26e, 2026-12-24 01:19 to 02:20 UTC | 61.0 | 3477 | SIGNOFF PASS |
 
 In both, signoff ran the static bench's eleven runs first, five at a time with two simulations each, and started the three ramp benches about 26 minutes in, when the last static run began. Each ramp's transient then took about 30 minutes of wall time beside the other simulations, against 25 minutes alone, and the short benches and the planted circuit fault followed it. The order comes from signoff and is not set by the project. What is left to bring CI under 60 minutes is the ramp's transient (about 26 CPU-minutes alone at tt) or the static bench's 207 CPU-minutes over eleven runs; neither was changed here, and the row ci_time stays on the pending list.
+
+## CI with the model, the logic's benches and the flow
+
+The model, logic, reset and flow benches and two more planted faults were added next. The CI run of commit a5dcc03 (2026-12-24 from 06:03 to 07:21 UTC, clean clone, empty HOME, five jobs) took 78.0 minutes and passed. The static runs took 18.5 to 21.6 CPU-minutes each and the ramps 46.5 to 50.1, a little more than in the run of bebb26e, and signoff started the ramps 29 minutes in, when the last static run began. The new benches serve the last rows of the limits, so signoff starts them after startup, about 63 minutes in. The model bench was therefore changed before the run to cut its wall time: its sweep runs as four staircases of 64 codes beside its block decks, four simulations at a time, which took 7.3 minutes of wall time for 24.8 CPU-minutes. The same bench with two staircases after the block decks took about 17 minutes.
+
+The runs of the whole circuit need about 470 CPU-minutes in all (eleven static runs 227, three ramps 145, the model 25, fifteen trim runs about 37, the twelve short decks about 25, the flow and reset benches 6.5, and the faults' reruns), and the array's configuration about 50 more. Spread over 8 cores with every core busy that is 65 minutes, so 60 minutes cannot be met by changing the number of jobs or the order of the runs. Only a lower CPU for each time point of the whole circuit would do it. The attempts at that are in the table above (a shorter hold, slower edges, trtol=25, method=gear and bypass=1), in the note on the static sweep's convergence (a staircase from a B-source) and in the note on the ramp bench (raised trtol and itl4, a 20 ns maximum step, a B-source clock, and the preset segments). Each either saved no time points or moved the levels. bypass=1 was tried once more on 2026-12-24 on a 16-code staircase from code 0 at tt, with the header and netlist of the CI run of 0479605: it took 104 s of CPU against 88 s, fell back from dynamic to true gmin stepping at the operating point, and put code 15 at 285.0 mV instead of 336.4 mV, so it gives wrong levels here.

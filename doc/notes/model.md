@@ -48,24 +48,28 @@ Each instance draws every unit's error and takes the next of the 16 buffer curve
 
 ## Results at tt
 
-`signoff sim signoff/loud.toml model --corner tt` ran from 05:31 to 05:48 UTC on 2026-12-24 on commit 57bc7e0, on the extracted array, with both rows met. The run folder is build/signoff/loud.sim.model/spec/model/tt.
+The model bench ran at tt in the CI run of commit a5dcc03 (`.ci/run` on a clean clone, 2026-12-24 from 06:03 UTC), on the extracted array and with the buffer's NMOS tail at a quarter, and both rows were met.
 
 | Figure | Model | Transistors |
 |---|---|---|
-| worst INL, end-point fit | 0.0082 LSB | 0.0181 LSB |
-| INL agreement, worst code | 0.0104 LSB at code 113 | |
+| worst INL, end-point fit | 0.0076 LSB | 0.0175 LSB |
+| INL agreement, worst code | 0.0102 LSB at code 125 | |
 | start before trim, trim 16 | 301.11 mV | 301.11 mV |
-| span | 599.76 mV | 599.76 mV |
+| span | 599.76 mV | 599.75 mV |
 | noise at code 128, 1 kHz to 1 GHz | 0.128 mV | 0.123 mV, .noise estimate |
-| yield within 0.5 LSB, 1000 instances | 100 %, worst instance 0.264 LSB | |
+| yield within 0.5 LSB, 1000 instances | 100 %, worst instance 0.236 LSB | |
 
-The model's noise is 0.103 mV from the buffer, 0.053 mV from the units' own noise, 0.036 mV from vtoi, 0.031 mV from the column ladder and 0.028 mV from the load segments. The parameters were a loop offset of -0.19 mV, a unit current of 1.499 uA with 2.87 Gohm of output resistance at 0.94 V, a segment ratio of 1.0000 at code 128, a buffer offset of 18 uV that changes by 11 uV over the ramp, and sigma(Iu)/Iu of 0.687 % over 256 cells. The buffer curves of the mismatch sample change by up to 0.53 mV over the ramp.
+The model's noise is 0.104 mV from the buffer, 0.052 mV from the units' own noise, 0.036 mV from vtoi, 0.031 mV from the column ladder and 0.027 mV from the load segments. The parameters were a loop offset of -0.19 mV, a unit current of 1.499 uA with 2.87 Gohm of output resistance at 0.94 V, a segment ratio of 1.0000 at code 128, a buffer offset of 16 uV that changes by 12 uV over the ramp, and sigma(Iu)/Iu of 0.687 % over 256 cells. The buffer curves of the mismatch sample change by up to 0.16 mV over the ramp.
 
-The run took 29.7 CPU-minutes: 5.7 for the block simulations (2.4 of them for the 16 buffers under mismatch), 22.7 for the two staircases of the static sweep and 1.3 for the whole circuit's .noise run. The sweep took 19.1 and 21.2 CPU-minutes in two earlier runs of the same deck at tt, as the machine's load changed.
+The run took 24.8 CPU-minutes and 7.3 minutes of wall time: 4.3 for the block simulations, 19.4 for the four staircases of the static sweep and 1.1 for the whole circuit's .noise run, all from each simulation's own CPU.
+
+The transistors' INL carries a step of about 0.01 LSB at code 128 and a rise below it that the model does not have. Both come from the staircase: each part starts from its own operating point, and vbp_array, behind its 7 us filter, drifts through the holds (the note on the static sweep's convergence). The agreement figure includes them.
+
+Before the buffer change, the same bench on commit 57bc7e0 (two staircases after the block decks, 05:31 to 05:48 UTC) gave an agreement of 0.0104 LSB, a yield of 100 % with the worst instance at 0.264 LSB, and 29.7 CPU-minutes, and the buffer curves of the mismatch sample then changed by up to 0.53 mV over the ramp.
 
 ## Planted fault
 
-The fault miller_input_well_on_vdd ties the well of miller_amp's input device xinn to vdd instead of the shared tail. Body effect raises that device's threshold, and the V-to-I loop settles with an offset. On a patched copy the startup bench at tt gave a loop error of 4.40 % against its limit of 1 % (0.032 % without the fault in the CI run), so the row startup fails. The blocks deck of the model on the patched netlist moved the model's loop offset from -0.19 mV to +26.49 mV, its start from 301.11 mV to 314.50 mV and its span from 599.76 mV to 626.43 mV. The startup bench was run at tt alone, and the model's whole bench was not run on the patched copy.
+The fault miller_input_well_on_vdd ties the well of miller_amp's input device xinn to vdd instead of the shared tail. Body effect raises that device's threshold, and the V-to-I loop settles with an offset. On a patched copy the startup bench at tt gave a loop error of 4.40 % against its limit of 1 % (0.032 % without the fault in the CI run), so the row startup fails. The blocks deck of the model on the patched netlist moved the model's loop offset from -0.19 mV to +26.49 mV, its start from 301.11 mV to 314.50 mV and its span from 599.76 mV to 626.43 mV. In the CI run of commit a5dcc03 signoff applied the patch and startup failed at all three corners, from 1.36 % to 9.73 % (ff_hot). The model's whole bench was not run on the patched copy.
 
 ## Failures met
 

@@ -1,0 +1,107 @@
+# LOUD ramp generator
+
+LOUD is an 8-bit ramp generator for the single-slope column converters of an image sensor, on SKY130. On each rising edge of a 10 MHz clock its output steps up by one LSB, from 300 mV at code 0 to 900 mV at code 255, and it drives 320 column comparators (8 pF in a four-section RC ladder of 400 ohm). Every step settles within half an LSB at the far end of that ladder within 60 ns of its clock edge. The start of the ramp has a 5-bit production trim. The span is not trimmed, because it is set by a ratio of unit elements.
+
+A thermometric array of 255 current-steering units sums into a res_high_po load made of 17 unit segments in parallel, and a complementary-input folded-cascode buffer in unity gain drives the columns. A V-to-I loop forces Vref across one unit segment into a reference of 15 unit sources, so that the output of code n with trim code t is
+
+    V(n, t) = (112 + t + n) * Vref / 255
+
+independent of sheet resistance, temperature and transistor corner to first order. One LSB is Vref / 255, 2.353 mV with Vref = 0.6 V.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | analog supply, 1.71 V to 1.89 V |
+| dvdd | supply | logic supply, 1.71 V to 1.89 V |
+| vref | input | 0.6 V reference, sets the span; source impedance 100 ohm or less |
+| out | output | ramp output, drives the column ladder |
+| clk | input | 10 MHz clock |
+| rst_n | input | asynchronous reset, active low, released through a two-stage synchroniser |
+| run | input | synchronous to clk, high while a ramp runs |
+| trim[4:0] | input | start trim, one LSB a code, 16 nominal |
+| code[7:0] | output | Gray-coded count, from the same register stage as the units |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd, dvdd | 1.71 | 1.8 | 1.89 | V |
+| temperature | 0 | 27 | 85 | C |
+| vref | | 0.6 | | V |
+| clk | | 10 | | MHz |
+| column load | | 8 pF in 4 sections of 100 ohm and 2 pF | | |
+
+## Operation
+
+While run is low the logic holds code 0 and the output rests at the start level. With run high each rising clk edge advances the count by one, and exactly one more unit turns on, so no row carry can glitch the output. The count stops at 255. When run falls, code 0 is loaded on the next edge and the output retraces to the start. The logic then holds code 0 for four clocks whatever run does, because the retrace takes up to 220 ns. After rst_n is released the same four-clock hold applies.
+
+code[7:0] is Gray coded, so a column memory that latches it while it changes keeps one of the two neighbouring codes.
+
+The start is trimmed once at final test by the procedure of the document "Start trim procedure".
+
+## Characteristics
+
+Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low), and over eight mismatch samples at tt where the row has them. "Extracted array" means the whole circuit on transistors with the drawn current-source array extracted with capacitance, and the other analog blocks as schematics with estimated wire loads.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| INL, static sweep at the far end | at most 0.5 LSB | 0.024 LSB | ss_cold | extracted array |
+| INL under mismatch | at most 0.5 LSB | 0.165 LSB | tt, sample 3 | extracted array |
+| DNL | at most 0.25 LSB | 0.0098 LSB | ss_cold | extracted array |
+| DNL under mismatch | at most 0.25 LSB | 0.022 LSB | tt, sample 6 | extracted array |
+| span before trim | 582 mV to 618 mV | 599.48 mV | ss_cold (599.85 mV at ff_hot) | extracted array |
+| span before trim under mismatch | 582 mV to 618 mV | 597.46 mV to 600.98 mV | tt, samples 3 and 2 | extracted array |
+| settling at the far end, 60 ns after the edge | at most 0.5 LSB | 0.054 LSB | ss_cold | extracted array |
+| step size against the mean step, whole ramp | at most 0.5 LSB | 0.022 LSB | ss_cold (0.0070 LSB at tt) | extracted array |
+| total power over a full ramp, 1.8 V, 27 C | at most 2.2 mW | 1.621 mW | tt | extracted array, logic from synthesis |
+| start after trim at 27 C | within 1 LSB of 300 mV | 0.430 LSB | ss_cold, sample 2 | extracted array |
+| start drift after trim, 0 C to 85 C (stretch) | at most 2 LSB | 0.100 LSB | ss_cold, sample 3 | extracted array |
+| output noise at code 128, 1 kHz to 1 GHz | at most 0.47 mV rms | 0.133 mV | ff_hot | extracted array, .noise estimate |
+| phase margin of the V-to-I loop | at least 45 deg | 60.6 deg | ff_hot | extracted array |
+| phase margin of the buffer with the column ladder | at least 45 deg | 59.8 deg | ff_hot | extracted array |
+| V-to-I loop error after a supply ramp with late vref | at most 1 % | 0.072 % | ss_cold | extracted array |
+| model INL against transistor INL, every code | at most 0.2 LSB | 0.010 LSB | tt | model and extracted array |
+| model instances within 0.5 LSB INL, of 1000 (stretch) | at least 99 % | 100 % | tt | model |
+| failures of the logic's self-checking bench | 0 | 0 | | RTL |
+| unknown outputs after reset | 0 | 0 | | RTL and routed netlist |
+| violations after routing | 0 | 0 | | routed logic |
+| setup slack, 5 % derate | at least 0 ns | 8.31 ns | slow Liberty | routed logic |
+| hold slack, 5 % derate | at least 0 ns | 0.093 ns | fast Liberty | routed logic |
+| INL of the drawn array alone into its load | at most 0.5 LSB | 0.015 LSB | ss_cold | array extracted with resistance |
+
+The total power is 1.479 mW of analog supply and 0.142 mW of logic, the latter from OpenSTA on the synthesised netlist with the ramp's switching activity. The routed logic with its clock tree and wires draws 0.226 mW with the same activity, which would make the total 1.705 mW, still 0.50 mW inside the limit. The retrace settles within half an LSB of the start in 164 ns to 220 ns (ff_hot to ss_cold), inside the four-clock hold of 400 ns. The routed logic occupies 11,972 um2 of cells on a die of 160 um by 160 um, and the drawn array 342.0 um by 376.8 um.
+
+Noise is an estimate from .noise of the circuit held at code 128, because ngspice has no periodic noise analysis.
+
+## Curves
+
+![INL and DNL against code](plots/inl_dnl.png)
+
+INL and DNL of the static sweep at the three corners, on the extracted array. The step at code 128 is where the bench's second staircase starts from its own operating point, about 0.01 LSB, and is a property of the bench.
+
+![far end of the ramp](plots/ramp_far_end.png)
+
+The whole ramp with its retrace and the first steps of a second ramp, and four steps at mid-code with the band of half an LSB around each settled level, at tt.
+
+![output noise density](plots/noise_density.png)
+
+Output noise density at the far end at code 128.
+
+![start against trim code](plots/start_trim.png)
+
+Start at 27 C against the trim code, mismatch sample 1 at each corner.
+
+![the model's INL](plots/model_inl.png)
+
+The model's INL beside the transistors' at tt without mismatch, and the worst INL of each of the model's 1000 instances with unit and buffer mismatch at tt.
+
+![the drawn array](plots/unit_array.png)
+
+The drawn current-source array, 342.0 um by 376.8 um.
+
+## Sources of the figures
+
+The whole-circuit rows, the model's rows, the logic's rows and the curves of INL and DNL, the ramp, the noise density and the model come from one run of `.ci/run` on a clean clone of commit a5dcc03 with an empty HOME (2026-12-24, from 06:03 UTC), called the CI run below. The drawn array's own row comes from the same run's array configuration. The start against trim code was read by scripts/trim_sweep.py on the decks of the CI run's trim bench for mismatch sample 1 at each corner, outside CI. `make plots` redraws every curve from such a run, and the layout plot is drawn by scripts/plot_layout.py from the built GDS.
+
+Every figure of the whole circuit is on transistors with the drawn array extracted (capacitance only) and the other analog blocks as schematics with estimated wire loads. The model's figures come from parameters that its bench extracts from block simulations at the corner, and its INL is compared with the bench's own static sweep of the whole circuit. The logic's figures come from Icarus on the RTL and on the netlist routed by the kit's OpenROAD flow, and from OpenSTA on that netlist with its extracted parasitics.
