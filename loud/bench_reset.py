@@ -5,6 +5,7 @@ import resource
 import sys
 from pathlib import Path
 
+from loud.flow import route
 from loud.icarus import SimulationError, compile_bench, read_count, remarks, simulate
 from loud.waves import figure
 
@@ -41,7 +42,6 @@ def main():
         raise SystemExit(f"reset test on the RTL failed: {error}")
     figure("unknowns_rtl", rtl)
 
-    from loud.flow import route
     netlist = route(run / "flow")
     try:
         routed = count_unknowns([netlist, *cell_models()], run / "reset_routed.vvp", GATE_DEFINES)

@@ -1,5 +1,3 @@
-import sys
-import types
 from pathlib import Path
 
 import pytest
@@ -102,7 +100,7 @@ def test_reset_test_of_the_rtl(tmp_path):
 
 def reset_bench(monkeypatch, tmp_path, route):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setitem(sys.modules, "loud.flow", types.SimpleNamespace(route=route))
+    monkeypatch.setattr(bench_reset, "route", route)
     bench_reset.main()
 
 
