@@ -1,18 +1,12 @@
 # Array layout
 
-unit_array is drawn by layout/unit_array.tcl, a Magic script run in batch (`make layout`). It builds
-every transistor with the kit's device generators, paints the wiring, and writes
-build/layout/unit_array.gds with the .mag files and a site list for checks. The top cell holds 25 rows
-of 16 sites inside one ring of dummy sites. Its ports are labelled on metal at the edges.
+unit_array is drawn by layout/unit_array.tcl, a Magic script run in batch (`make layout`). It builds every transistor with the kit's device generators, paints the wiring, and writes build/layout/unit_array.gds with the .mag files and a site list for checks. The top cell holds 25 rows of 16 sites inside one ring of dummy sites, with its ports labelled on metal at the edges.
+
+The ring of 27 rows by 18 columns and the buses take 342.0 um by 376.8 um (128,866 um2). Rows 0, 3, ..., 24 hold the 112 fixed units, the 31 trim units and one spare, and the other 16 rows hold the ramp. Units 2j and 2j+1 sit on sites point-symmetric about the centre, and the pairs alternate between near the centre and far from it, so a linear gradient cancels after every pair. The trim groups of 16 and 8 sit in rows 9 and 15, and the groups of 4, 2 and 1 in the centre row 12. Ramp lines leave at the nearer edge in their column's channel, and trim lines all leave at the bottom into one metal3 collector per group. The site map is the table at the top of the script, and the site of each ramp unit read back from the extracted netlist agrees with it for all 255 units.
 
 ## Unit cell
 
-One site is 19.0 um wide and 13.4 um tall (254.6 um2). The source (4.1/8.2) and the cascode (6/1.5)
-sit side by side in the upper part of one n-well, the steering pair and the two hvt pull-ups below
-them, and the two NMOS drivers in the substrate at the bottom. Each site has its own substrate tap
-under the vss rail and its own n-well tap under the vdd rail. The left 5.8 um of the site is the column
-channel. The dummy cell has the same devices and the same grid lines, with every PMOS terminal on
-vdd and every NMOS terminal on vss.
+One site is 19.0 um wide and 13.4 um tall (254.6 um2). The source (4.1/8.2) and the cascode (6/1.5) sit side by side in the upper part of one n-well, the steering pair and the two hvt pull-ups below them, and the two NMOS drivers in the substrate at the bottom. Each site has its own substrate and n-well taps under the rails. The left 5.8 um of the site is the column channel. The dummy cell has the same devices and grid lines, with every PMOS terminal on vdd and every NMOS terminal on vss.
 
 | Layer | Use |
 |---|---|
@@ -22,28 +16,6 @@ vdd and every NMOS terminal on vss.
 | met3 | vdd shield over the whole site, with holes for the vbp and vcp via stacks; out, dump and trim buses outside the array |
 | met4 | horizontal vbp and vcp lines, one of each per row |
 
-## Array
-
-The ring of 27 rows by 18 columns and the buses take 342.0 um by 376.8 um (128,866 um2). Rows 0, 3,
-..., 24 hold the 112 fixed units, the 31 trim units and one spare; the other 16 rows hold the ramp.
-Units 2j and 2j+1 sit on sites point-symmetric about the centre, and the pairs alternate between
-near the centre and far from it, so a linear gradient cancels after every pair. The trim groups of 16
-and 8 sit in rows 9 and 15, point-symmetric, and the groups of 4, 2 and 1 in the centre row 12.
-Ramp lines leave at the nearer edge in their column's channel; trim lines all leave at the bottom,
-where one metal3 collector per group joins them. The site map is the table at the top of the script.
-
-## Shield
-
-vbp and vcp run on met2 in every column and on met4 in every row, joined by via stacks. The met3 vdd
-shield lies between every unit_on or trim track and the met4 lines, the channel has vdd on met2 on
-its side towards the bias lines and a vdd floor on met1 below it, and the in stub stays inside the
-channel. The out line on met2 has a vdd line on each side, 0.27 um and 0.28 um away, so it neither
-faces vbp nor vcp on its own layer, and it runs beside the source only where the source's gate is
-already under vdd. In the extraction with resistance, the coupling capacitors between all 255
-unit_on nets and vbp add up to 1.37 fF, under the 2.5 fF allowed. The same sum to vcp is 2.57 fF, and the trim nets
-add 0.17 fF to vbp and 0.36 fF to vcp. Between out and vbp the same extraction has 1.54 fF, and
-between out and vcp 3.30 fF.
-
 ## Results
 
 | Check | Result | CPU time |
@@ -52,14 +24,10 @@ between out and vcp 3.30 fF.
 | DRC and LVS, `signoff run signoff/unit_array.toml --only drc,lvs` | DRC 0 errors in the KLayout deck and Magic's full rules; LVS 3200 devices and 266 ports match, the 608 dummy devices dropped as shorted | 84 s for both (36 s wall) |
 | `signoff extract signoff/unit_array.toml unit_array` | build/extracted/unit_array.spice, 53,305 capacitors, 35.4 pF in all | 287 s |
 
-The coupling below is the sum of the extracted coupling capacitors between the two groups of nets,
-before and after the out shield. Each row groups the pieces of a net by the name in front of their
-double underscore, with every number in it replaced, as in
+The coupling below, before and after the out shield, sums the extracted coupling capacitors between two groups of nets, with each piece grouped by the name in front of its double underscore and every number in it replaced. After the shield the unit_on nets also couple 2.57 fF to vcp and the trim nets 0.36 fF.
 
 ```
-grep '^C' build/extracted/unit_array.spice | awk '{a=$2; b=$3; sub(/__.*/,"",a); sub(/__.*/,"",b);
-  gsub(/[0-9]+/,"N",a); gsub(/[0-9]+/,"N",b); if (a>b) {t=a; a=b; b=t}; s[a" "b]+=$4}
-  END {for (k in s) printf "%s %.3f fF\n", k, s[k]*1e15}'
+grep '^C' build/extracted/unit_array.spice | awk '{a=$2; b=$3; sub(/__.*/,"",a); sub(/__.*/,"",b); gsub(/[0-9]+/,"N",a); gsub(/[0-9]+/,"N",b); if (a>b) {t=a; a=b; b=t}; s[a" "b]+=$4} END {for (k in s) printf "%s %.3f fF\n", k, s[k]*1e15}'
 ```
 
 | Nets | Before | After |
@@ -72,42 +40,12 @@ grep '^C' build/extracted/unit_array.spice | awk '{a=$2; b=$3; sub(/__.*/,"",a);
 | inner off nets of the ramp units to vbp | 26.6 fF | 20.8 fF |
 | vbp to vdd | 4.88 pF | 5.59 pF |
 
-In the extracted netlist the inner nets of a ramp unit carry the schematic's instance name and
-Magic's node name with its corner in 5 nm units, for example xramp0_on__a_31775_34918. The nets of
-fixed and trim units, which LVS can swap among themselves, keep a name from their position, such as
-net_158_875_67_39__a_31775_13478 for the on net of site_3_7. The instance names site_row_col do
-not reach the extracted netlist, because the sign-off flattens the layout before extraction. The
-site of each ramp unit can be read back from the corner in the name of its on net; that reading
-agrees with the script's table for all 255 units.
-
 ## Design failures met
 
-- The device generators move a transistor off its cell's origin by half a contact row (0.18 um for
-  PMOS, 0.155 um for NMOS) when it has a gate contact on one side only. The first placement put slivers
-  of met1 beside the gate contacts. The script now shifts each device by that amount.
-- The met3 islands of the vbp and vcp via stacks were too small (met3.6) and too close to the wide
-  shield (met3.3d needs 0.4 um next to metal wider than 3 um). The holes and islands were enlarged.
-- The out switch's gate contact reached only by li1 was under the met1 minimum area; it has a met1 pad.
-- LVS first failed because cells/unit_array.spice does not hold unit_cell. The configuration lists
-  cells/unit_cell.spice as a second schematic file of the array, so unit_cell is not a signed-off cell
-  of its own.
-- The first extraction coupled 19.6 fF from the unit_on nets to vbp, about 0.08 fF a line, far over
-  2.5 fF. Magic's side halo is 8 um, so the in gate of the hvt pull-up saw the source's gate 1.6 um
-  above it and the met4 vbp line through the open parts of the met3 shield, and every track saw the
-  source gates of the sites it passed. The vbp column line moved away from the drivers, the met1
-  vdd floor and wall went under and beside the channel, a vdd poly strip went between the pull-up's
-  gate and the source's gate, and the met3 shield now covers the whole site.
-- The first extraction with the unit_on shield still coupled 288 fF from out to vbp and 253 fF from
-  out to vcp. That is about 0.6 fF in each of the 486 sites, dummies included, since the out, vbp and
-  vcp lines run through the dummy ring too. A unit cell extracted on its own (Magic, `extract all`
-  and `ext2spice cthresh 0` on unit_cell) gave 0.62 fF, most of it from the met2 out line 1.2 um
-  beside the met2 vbp line and 1.0 um beside vcp, and the rest from the out line lying over the right
-  end of the source's gate poly and its gate contact strip on met1, which the vdd floor did not
-  cover. A vdd line on met2 now sits between vbp and out and another between out and vcp, each tied
-  to the met3 shield. That brought the cell to 0.026 fF. Cutting the out line short in trial cells
-  showed the rest came from the band of the source's gate contact, where the gate poly and its met1
-  strip ended 0.02 um from the out line. The source moved 0.3 um to the left, so that its gate ends
-  under the vdd line, the out line narrowed to 0.35 um and moved right, and the vdd floor now covers
-  the whole gate. The cell then gave 0.0032 fF, and the whole array 1.54 fF.
-- With the floor reaching the source's drain and the vbp tap, Magic's met1.3b and KLayout's m1.3ab
-  (0.28 um from metal1 wider than 3 um) failed. The floor stops 0.28 um short of both.
+- The device generators move a transistor off its cell's origin by half a contact row (0.18 um for PMOS, 0.155 um for NMOS) when it has a gate contact on one side only, which left slivers of met1 beside the gate contacts. The script now shifts each device by that amount.
+- The met3 islands of the vbp and vcp via stacks were too small (met3.6) and too close to the wide shield (met3.3d). The holes and islands were enlarged.
+- The out switch's gate contact reached only by li1 was under the met1 minimum area, so it has a met1 pad.
+- LVS first failed because cells/unit_array.spice does not hold unit_cell. The configuration lists cells/unit_cell.spice as a second schematic file of the array.
+- The first extraction coupled 19.6 fF from the unit_on nets to vbp, about 0.08 fF a line. Magic's side halo is 8 um, so the pull-up's in gate saw the source's gate 1.6 um above it and the met4 vbp line through the open parts of the met3 shield, and every track saw the source gates of the sites it passed. The vbp column line moved away from the drivers, the met1 vdd floor and wall went under and beside the channel, a vdd poly strip went between the pull-up's gate and the source's gate, and the met3 shield now covers the whole site.
+- The first extraction with that shield still coupled 288 fF from out to vbp and 253 fF from out to vcp, about 0.6 fF in each of the 486 sites, dummies included. A unit cell extracted on its own (Magic, `extract all` and `ext2spice cthresh 0` on unit_cell) gave 0.62 fF, most of it from the met2 out line 1.2 um beside vbp and 1.0 um beside vcp. A vdd line on met2 between vbp and out and another between out and vcp, each tied to the shield, brought the cell to 0.026 fF. Trial cells with the out line cut short put the rest in the band of the source's gate contact, 0.02 um from the out line. The source moved 0.3 um to the left so that its gate ends under the vdd line, the out line narrowed to 0.35 um and moved right, and the vdd floor now covers the whole gate. The cell then gave 0.0032 fF and the whole array 1.54 fF.
+- With the floor reaching the source's drain and the vbp tap, Magic's met1.3b and KLayout's m1.3ab (0.28 um from metal1 wider than 3 um) failed. The floor stops 0.28 um short of both.

@@ -18,13 +18,11 @@ loud_logic goes through the kit's stock OpenROAD-flow-scripts flow on sky130hd, 
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | port budgets follow the built tree |
 | PRE_*_TCL of each legalising step | flow/pad_tie_cells.tcl | conb_1 keeps one site clear on each side (npc.2) |
 
-The SDC sets a 100 ns clock with 0.2 ns setup and 0.05 ns hold uncertainty, and 5 % derates early and late on cells and nets. Ports are driven by sky130_fd_sc_hd__buf_2, unit_on carries 25 fF and code 50 fF, as in the ramp bench's power estimate, and the fanout limit is 16. Port delays count from the mean clock arrival at the registers (at_mean_arrival of signoff's sdc.tcl). run arrives up to 30 ns after the edge, and the outputs must settle within 10 ns of it, long before the array is judged 60 ns after the edge. rst_n is released asynchronously into its own synchroniser, so it has a 10 ns bound and no hold check.
-
-The flow unsets SDC_FILE before the post-CTS hook, so config.mk passes the SDC's path as LOUD_SDC. The hook sets ::clock_tree_built, sources the SDC again, repairs timing and legalises.
+The SDC sets a 100 ns clock with 0.2 ns setup and 0.05 ns hold uncertainty, and 5 % derates early and late on cells and nets. Ports are driven by sky130_fd_sc_hd__buf_2, unit_on carries 25 fF and code 50 fF, as in the ramp bench's power estimate, and the fanout limit is 16. Port delays count from the mean clock arrival at the registers (at_mean_arrival of signoff's sdc.tcl). run arrives up to 30 ns after the edge, and the outputs must settle within 10 ns of it, long before the array is judged 60 ns after the edge. rst_n is released asynchronously into its own synchroniser, so it has a 10 ns bound and no hold check. The flow unsets SDC_FILE before the post-CTS hook, so config.mk passes the SDC's path as LOUD_SDC. The hook sets ::clock_tree_built, sources the SDC again, repairs timing and legalises.
 
 ## Measurement
 
-The bench reads, and fails on a missing or unparsed report:
+The bench reads the figures below, and fails on a missing or unparsed report. violations is the sum of the first three.
 
 | Figure | Source |
 |---|---|
@@ -36,24 +34,9 @@ The bench reads, and fails on a missing or unparsed report:
 | logic_power_mw | typical Liberty with the routed netlist, its SPEF and propagated clock, and the ramp bench's activity |
 | cpu_minutes, peak_memory_mb | the bench's child processes |
 
-violations is the sum of the first three.
-
 ## Results
 
-`signoff sim signoff/loud.toml flow --corner tt` in build/signoff/loud.sim.flow (2026-12-24) gave:
-
-| Figure | Value |
-|---|---|
-| violations | 0 |
-| setup_slack_ns | 8.31 (slow) |
-| hold_slack_ns | 0.093 (fast; 0.158 at slow) |
-| area_um2 | 11,972 |
-| die_area_um2 | 25,648 |
-| logic_power_mw | 0.226 |
-| cpu_minutes | 3.7 |
-| peak memory | 679 MB (detailed routing) |
-
-The run took 2.5 minutes of wall time. The routed logic's power is 0.226 mW against 0.142 mW for the synthesised netlist without wires or clock tree, and the clock tree alone takes 0.093 mW. As in the ramp bench, the VCD annotates the 266 ports only, and OpenSTA propagates the activity inside.
+`signoff sim signoff/loud.toml flow --corner tt` in build/signoff/loud.sim.flow (2026-12-24) gave no violations, a setup slack of 8.31 ns (slow) and a hold slack of 0.093 ns (fast, 0.158 ns at slow), 11,972 um2 of cells on a die of 25,648 um2, and 0.226 mW of logic power, in 3.7 CPU-minutes, 2.5 minutes of wall time and 679 MB of peak memory (detailed routing). The synthesised netlist without wires or clock tree draws 0.142 mW, and the clock tree alone takes 0.093 mW. As in the ramp bench, the VCD annotates the 266 ports only, and OpenSTA propagates the activity inside.
 
 ## Traps met
 

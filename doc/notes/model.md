@@ -4,16 +4,7 @@ The model (loud/model.py) gives the far-end level of code n at start trim t as
 
     V(n, t) = (112 + t + n) * (Vref + Vos) / 255 * ratio(V) * unit(V) + buffer(V)
 
-with V the level of out_dac, solved as a fixed point because the ratio and unit terms depend on it. Each unit's current error enters the count of units as a weight (1 + e), and the mean error of the 15 reference units divides it. The terms are listed below.
-
-| Term | Meaning |
-|---|---|
-| Vos | offset of the reference loop, V(rbias) less vref |
-| ratio(V) | 17 times the load's resistance at level V over the reference segment's resistance at the loop's level |
-| unit(V) | current of a unit at output level V over the mean current of the reference units, which carries the unit's finite output resistance |
-| buffer(V) | the buffer's output less its input, against the input level, which carries its offset and its gain in unity gain |
-| sigma(Iu)/Iu | the relative current error of one unit, drawn for every unit of an instance |
-| buffer samples | buffer(V) of 16 buffers under mismatch, which the yield's instances take in turn |
+with V the level of out_dac, solved as a fixed point because the ratio and unit terms depend on it. Each unit's current error enters the count of units as a weight (1 + e), and the mean error of the 15 reference units divides it.
 
 Noise is modelled at code 128 as uncorrelated parts, each integrated from 1 kHz to 1 GHz. The units' own current noise and vtoi's share of the array's current (the reference loop, its segment and the 100 kohm filter, which move every unit together) reach the far end through the transimpedance from out_dac. The load segments, the buffer, the column ladder and vtoi's share through the buffer's bias are taken at the far end of the output stage.
 
@@ -34,38 +25,19 @@ The model bench (loud/bench_model.py, bench model in signoff/loud.toml) runs eve
 | units' own noise | unit_array alone, vbp_array and vcp held by noiseless sources at vtoi's levels from the operating point, otherwise as above | current density; vtoi's share is the array's density less this one, in power |
 | output noise and transimpedance | matched_resistors and ramp_buffer on the column load, the array's current from a noiseless source into out_dac, nbias from vtoi | .noise at the far end, integrated for each block as the noise bench groups it, and .ac of the far end for 1 A into out_dac |
 
-The kit switches its device mismatch on with `.param MC_MM_SWITCH=1` and draws one value for every device instance from the generator that `.option seed` starts. The header signoff writes for a corner without samples has the switch at 0, so the bench writes a copy with the switch at 1 and seed 1 for the two mismatch decks alone. Because vtoi's own mismatch moves every cell's current together, it cancels in sigma over mean.
-
-The noise decks select the Sparse solver, because KLU breaks .noise in this build of ngspice.
-
-The whole circuit's static sweep is the bench's own, built and read with the same staircase deck and reader as the static bench, without mismatch. The whole circuit's noise is a .noise run at code 128, as in the noise bench.
+The kit switches its device mismatch on with `.param MC_MM_SWITCH=1` and draws one value for every device instance from the generator that `.option seed` starts. The header signoff writes for a corner without samples has the switch at 0, so the bench writes a copy with the switch at 1 and seed 1 for the two mismatch decks alone. Because vtoi's own mismatch moves every cell's current together, it cancels in sigma over mean. The noise decks select the Sparse solver, because KLU breaks .noise in this build of ngspice. The whole circuit's static sweep is the bench's own, built and read with the same staircase deck and reader as the static bench, without mismatch. The whole circuit's noise is a .noise run at code 128, as in the noise bench.
 
 ## Figures
 
-The bench prints the agreement of the model's INL with the transistors' INL (both end-point fit, worst difference over every code), the yield of 1000 model instances within 0.5 LSB (unit errors drawn with numpy's default_rng at seed 20240), the model's noise beside the whole circuit's .noise estimate, and the model's start before trim beside the transistors' code 0 at trim 16. The run folder keeps model_inl.txt (code, transistor INL, model INL) and yield_inl.txt (the worst INL of each instance).
-
-Each instance draws every unit's error and takes the next of the 16 buffer curves. The segments' mismatch is not drawn, because the 17 load segments in parallel change the gain alone, which the end-point fit removes. The buffer's 16 curves repeat, so the yield's tail rests on 16 draws of the buffer and not 1000.
+The bench prints the agreement of the model's INL with the transistors' INL (both end-point fit, worst difference over every code), the yield of 1000 model instances within 0.5 LSB (unit errors drawn with numpy's default_rng at seed 20240), the model's noise beside the whole circuit's .noise estimate, and the model's start before trim beside the transistors' code 0 at trim 16. The run folder keeps model_inl.txt (code, transistor INL, model INL) and yield_inl.txt (the worst INL of each instance). Each instance draws every unit's error and takes the next of the 16 buffer curves. The segments' mismatch is not drawn, because the 17 load segments in parallel change the gain alone, which the end-point fit removes. The buffer's 16 curves repeat, so the yield's tail rests on 16 draws of the buffer and not 1000.
 
 ## Results at tt
 
-The model bench ran at tt in the CI run of commit a5dcc03 (`.ci/run` on a clean clone, 2026-12-24 from 06:03 UTC), on the extracted array and with the buffer's NMOS tail at a quarter, and both rows were met.
+The model bench ran at tt in the CI run of commit a5dcc03 (`.ci/run` on a clean clone, 2026-12-24 from 06:03 UTC), on the extracted array and with the buffer's NMOS tail at a quarter, and both rows were met. The model's worst INL was 0.0076 LSB against the transistors' 0.0175 LSB, and the two agreed within 0.0102 LSB (code 125). The model gave a start before trim of 301.11 mV and a span of 599.76 mV, against 301.11 mV and 599.75 mV on transistors, and 0.128 mV of noise at code 128 against the .noise estimate's 0.123 mV. All 1000 instances fell within 0.5 LSB, the worst at 0.236 LSB.
 
-| Figure | Model | Transistors |
-|---|---|---|
-| worst INL, end-point fit | 0.0076 LSB | 0.0175 LSB |
-| INL agreement, worst code | 0.0102 LSB at code 125 | |
-| start before trim, trim 16 | 301.11 mV | 301.11 mV |
-| span | 599.76 mV | 599.75 mV |
-| noise at code 128, 1 kHz to 1 GHz | 0.128 mV | 0.123 mV, .noise estimate |
-| yield within 0.5 LSB, 1000 instances | 100 %, worst instance 0.236 LSB | |
+The model's noise is 0.104 mV from the buffer, 0.052 mV from the units' own noise, 0.036 mV from vtoi, 0.031 mV from the column ladder and 0.027 mV from the load segments. The parameters were a loop offset of -0.19 mV, a unit current of 1.499 uA with 2.87 Gohm of output resistance at 0.94 V, a segment ratio of 1.0000 at code 128, a buffer offset of 16 uV that changes by 12 uV over the ramp, and sigma(Iu)/Iu of 0.687 % over 256 cells. The buffer curves of the mismatch sample change by up to 0.16 mV over the ramp. The run took 24.8 CPU-minutes and 7.3 minutes of wall time: 4.3 for the block simulations, 19.4 for the four staircases and 1.1 for the whole circuit's .noise run.
 
-The model's noise is 0.104 mV from the buffer, 0.052 mV from the units' own noise, 0.036 mV from vtoi, 0.031 mV from the column ladder and 0.027 mV from the load segments. The parameters were a loop offset of -0.19 mV, a unit current of 1.499 uA with 2.87 Gohm of output resistance at 0.94 V, a segment ratio of 1.0000 at code 128, a buffer offset of 16 uV that changes by 12 uV over the ramp, and sigma(Iu)/Iu of 0.687 % over 256 cells. The buffer curves of the mismatch sample change by up to 0.16 mV over the ramp.
-
-The run took 24.8 CPU-minutes and 7.3 minutes of wall time: 4.3 for the block simulations, 19.4 for the four staircases of the static sweep and 1.1 for the whole circuit's .noise run, all from each simulation's own CPU.
-
-The transistors' INL carries a step of about 0.01 LSB at code 128 and a rise below it that the model does not have. Both come from the staircase: each part starts from its own operating point, and vbp_array, behind its 7 us filter, drifts through the holds (the note on the static sweep's convergence). The agreement figure includes them.
-
-Before the buffer change, the same bench on commit 57bc7e0 (two staircases after the block decks, 05:31 to 05:48 UTC) gave an agreement of 0.0104 LSB, a yield of 100 % with the worst instance at 0.264 LSB, and 29.7 CPU-minutes, and the buffer curves of the mismatch sample then changed by up to 0.53 mV over the ramp.
+The transistors' INL carries a step of about 0.01 LSB at code 128 and a rise below it that the model does not have. Both come from the staircase, whose parts each start from their own operating point while vbp_array, behind its 7 us filter, drifts through the holds (the note on the static sweep's convergence). The agreement figure includes them. Before the buffer change, the same bench on commit 57bc7e0 (05:31 to 05:48 UTC) gave an agreement of 0.0104 LSB, a yield of 100 % with the worst instance at 0.264 LSB and 29.7 CPU-minutes, and the buffer curves of the mismatch sample then changed by up to 0.53 mV over the ramp.
 
 ## Planted fault
 
@@ -73,8 +45,6 @@ The fault miller_input_well_on_vdd ties the well of miller_amp's input device xi
 
 ## Failures met
 
-The whole circuit's .noise run first stopped with "doAnalyses: ac input not found", because the whole-circuit deck gives vreference a DC value only. The noise deck sets `alter @vreference[acmag] = 1` before the analysis.
-
-The output stage's noise2 plot first held only onoise_total, so the reader of the noise bench found no sources to group. ngspice lists each device's integrated noise only when the .noise line has its points-per-summary field, so the deck ends its noise line with 1, as the noise bench does.
+The whole circuit's .noise run first stopped with "doAnalyses: ac input not found", because the whole-circuit deck gives vreference a DC value only. The noise deck sets `alter @vreference[acmag] = 1` before the analysis. The output stage's noise2 plot first held only onoise_total, because ngspice lists each device's integrated noise only when the .noise line has its points-per-summary field, so the deck ends its noise line with 1, as the noise bench does.
 
 Every point of the blocks' DC sweeps falls into dynamic gmin stepping, as the whole circuit's .dc does, so the blocks deck takes about 85 s for its 151 points of the unit's sweep and 137 of the buffer's. The figures were not affected, and the deck was left so.

@@ -6,17 +6,9 @@ The span is vref times the ratio of 15 reference units to 17 load segments, so e
 
 The kit's threshold mismatch is 10.9 mV um for pfet_01v8_lvt, 5.9 mV um for pfet_01v8 and 3.4 mV um for nfet_01v8, divided by the square root of the gate area. The 8/1 pair alone gives 5.4 mV. The 2/2 load mirror added about 3.4 mV referred to the input, because at 2.5 uA it runs near weak inversion and its gm is close to that of the pair.
 
-## Sizes
-
-| Device | Before | After | Reason |
-|---|---|---|---|
-| xinp, xinn | pfet_01v8_lvt 8/1 | pfet_01v8 24/3 | 1.0 mV of pair offset with 72 um2 of gate on rbias |
-| xload, xload_diode | nfet_01v8 2/2 | nfet_01v8 8/8 | same density as the output stage, 16 times the area, about 0.8 mV |
-| xdrive_a, xdrive_b | nfet_01v8 2/2 | unchanged | |
-
 ## Attempts
 
-Every candidate was run at tt on the vtoi block bench under mismatch and on stab_vtoi, the loop gain of the whole circuit.
+Every candidate was run at tt on the vtoi block bench under mismatch and on stab_vtoi, the loop gain of the whole circuit. The sizes kept are a pfet_01v8 24/3 pair for xinp and xinn (1.0 mV of pair offset with 72 um2 of gate on rbias) and an nfet_01v8 8/8 load for xload and xload_diode (the output stage's density, 16 times the area, about 0.8 mV), with xdrive_a and xdrive_b left at 2/2.
 
 | Pair | Load, drive | Offset sigma, % of vref (samples) | stab_vtoi phase margin, tt / ss_cold / ff_hot (deg) |
 |---|---|---|---|
@@ -44,18 +36,4 @@ The runs were made on 2026-12-23 with `signoff sim signoff/loud.toml stab_vtoi s
 
 ## Static sweep at tt under mismatch
 
-`signoff sim signoff/loud.toml static --corner tt --samples 8 -j 2` ran from 16:32 to 17:05 UTC (117 CPU-minutes, nine staircases). Every row is met, span_mismatch included.
-
-| Sample | Span (mV) | Start (mV) | INL (LSB) | At code | DNL (LSB) | Offset change (mV) | CPU (min) |
-|---|---|---|---|---|---|---|---|
-| none | 599.73 | 301.11 | 0.0177 | 137 | 0.0037 | 0.013 | 14.8 |
-| 1 | 599.45 | 298.64 | 0.1252 | 202 | 0.0193 | 0.076 | 14.4 |
-| 2 | 601.32 | 299.07 | 0.0679 | 155 | 0.0191 | 0.124 | 14.4 |
-| 3 | 597.53 | 298.49 | 0.0791 | 29 | 0.0172 | 0.246 | 14.3 |
-| 4 | 599.50 | 302.05 | 0.0834 | 37 | 0.0202 | 0.182 | 13.0 |
-| 5 | 598.57 | 300.72 | 0.0619 | 226 | 0.0242 | 0.102 | 12.8 |
-| 6 | 599.87 | 301.34 | 0.1524 | 164 | 0.0203 | 0.089 | 11.1 |
-| 7 | 598.14 | 302.90 | 0.0679 | 16 | 0.0204 | 0.550 | 11.1 |
-| 8 | 599.71 | 301.01 | 0.0912 | 32 | 0.0197 | 0.078 | 11.5 |
-
-The offset change of sample 7, 0.55 mV (0.23 LSB), is the buffer's and is described in the note on the buffer's offset change across the range. The vtoi block bench ran over 40 samples with the new sizes (`signoff sim benches/blocks.toml vtoi --corner tt --samples 40`), not 100.
+`signoff sim signoff/loud.toml static --corner tt --samples 8 -j 2` ran from 16:32 to 17:05 UTC (117 CPU-minutes, nine staircases of 11.1 to 14.8 minutes), and every row is met, span_mismatch included. Without mismatch it gave a span of 599.73 mV, a start of 301.11 mV, an INL of 0.0177 LSB and a DNL of 0.0037 LSB. Over the eight samples the span ran from 597.53 mV (sample 3) to 601.32 mV (sample 2), the start from 298.49 mV to 302.90 mV, the INL reached 0.1524 LSB (sample 6, code 164) and the DNL 0.0242 LSB. The offset change of sample 7, 0.55 mV (0.23 LSB), is the buffer's and is described in the note on the buffer's offset change across the range. The vtoi block bench ran over 40 samples with the new sizes (`signoff sim benches/blocks.toml vtoi --corner tt --samples 40`), not 100.
