@@ -39,6 +39,10 @@ col3 ol3 0 2p
 rol4 ol3 olfar 100
 col4 olfar 0 2p
 
+* one event-driven instance, so that the .dc starts each point from the one before
+.model keep_newton adc_bridge(in_low={vdd/2} in_high={vdd/2})
+akeep_newton [vdd] [keep_newton_d] keep_newton
+
 .control
 save v(inp) v(out) v(far) i(vsupply) v(outol) v(inol)
 

@@ -10,6 +10,10 @@ vdrive drive 0 pulse({vdd} 0 5n 0.5n 0.5n 20n 50n)
 rdrive drive in 1k
 xdut vdd 0 vbp vcp out dump in unit_cell
 
+* one event-driven instance, so that the .dc starts each point from the one before
+.model keep_newton adc_bridge(in_low={vdd/2} in_high={vdd/2})
+akeep_newton [vdd] [keep_newton_d] keep_newton
+
 .control
 save all @m.xdut.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 

@@ -298,6 +298,10 @@ vdump dump 0 0
 xload rbias out 0 matched_resistors
 rbias_end rbias 0 1g
 
+* one event-driven instance, so that the .dc starts each point from the one before
+.model keep_newton adc_bridge(in_low={vdd/2} in_high={vdd/2})
+akeep_newton [vdd] [keep_newton_d] keep_newton
+
 .control
 save v(out)
 dc vcode 0 255 1

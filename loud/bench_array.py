@@ -14,7 +14,7 @@ import numpy as np
 
 from loud import CODES
 from loud import dcreduce
-from loud.decks import ROOT, TRIM_NOMINAL, port_lines, simulate
+from loud.decks import KEEP_NEWTON, ROOT, TRIM_NOMINAL, port_lines, simulate, sweep_effort
 from loud.linearity import endpoint_fit, worst
 from loud.sitemap import NetlistError, bowl, coupling, linear_gradient, net_coupling, read_netlist, site_map, worst_inl
 from loud.waves import figure, read_vectors
@@ -75,6 +75,7 @@ def sweep_deck(title, circuit, probes):
 * The operating point also solves with vbias and vbp near -145 kV (seen at ss_cold): the sources
 * are then fully on and the cascodes alone set the currents, and no model clamps a gate line.
 .nodeset v(vbias)=0.5 v(vbp)=0.5
+{KEEP_NEWTON}
 .option klu rshunt=1e12 reltol=1e-4
 
 .control
@@ -135,9 +136,11 @@ def main():
         figure("dc_resistors", len(reduced[1]))
 
     title = "LOUD unit array alone, operating point of every eighth code and code 255"
-    simulate(run / "levels", sweep_deck(title, array_circuit(header, netlist, schematic), PROBES))
-    times = os.times()
-    figure("cpu_minutes", (times.children_user + times.children_system) / 60)
+    cpu = simulate(run / "levels", sweep_deck(title, array_circuit(header, netlist, schematic), PROBES))
+    figure("cpu_minutes", cpu / 60)
+    gmin, iterations = sweep_effort(run / "levels")
+    figure("gmin_points", gmin)
+    figure("dc_iterations", iterations)
 
     steps, (out, vbp) = read_vectors(run / "levels" / "levels.txt", len(PROBES))
     if not np.array_equal(steps, np.arange(len(ARRAY_CODES))):

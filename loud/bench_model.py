@@ -13,8 +13,8 @@ import numpy as np
 
 from loud import CODES
 from loud.bench_noise import block_noise, read_parts
-from loud.decks import (ROOT, TRIM_NOMINAL, active_netlist, port_lines, read_staircase, simulate,
-                        simulate_all, staircase_deck, whole_circuit)
+from loud.decks import (KEEP_NEWTON, ROOT, TRIM_NOMINAL, active_netlist, code_sweep_deck, gmin_points, port_lines,
+                        read_code_sweep, simulate_all, sweep_effort, whole_circuit)
 from loud.linearity import endpoint_fit, worst
 from loud.model import (LOAD_SEGMENTS, NOISE_BAND, REFERENCE_UNITS, Curve, Noise, Parameters, agreement, dac_levels,
                         inl, instances, levels, noise_parts, total_noise, yield_pct)
@@ -23,9 +23,6 @@ from loud.waves import figure, read_columns, read_vectors
 
 PROBES = ["v(far)", "v(xdut.out_dac)"]
 
-# signoff reaches this bench after the long ones, when memory is free, so its sweep runs as four
-# staircases of 64 codes beside the block decks, four simulations at a time
-QUARTERS = tuple((first, first + 63) for first in range(0, CODES, 64))
 SIMULATIONS_AT_ONCE = 4
 NOISE_CODE = 128
 UNIT_SWEEP = (0.25, 1.0, 0.005)
@@ -80,6 +77,7 @@ vinput input 0 0.6
 xbuffer vdd 0 input out out nbias ramp_buffer
 xcolumns out far column_load
 
+{KEEP_NEWTON}
 .option klu rshunt=1e12
 
 .control
@@ -153,7 +151,7 @@ vload rload 0 0.6
 * every buffer biased from vtoi's nbias, their inputs on one swept source
 vinput input 0 0.6
 {chr(10).join(lines)}
-
+{KEEP_NEWTON}
 .option klu rshunt=1e12
 
 .control
@@ -377,7 +375,7 @@ def main():
             run / "mismatch": mismatch_deck(mismatched, netlist),
             run / "buffer_mismatch": buffer_mismatch_deck(mismatched, netlist),
         }
-        sweep = {run / f"codes{first}": staircase_deck(header, netlist, first, last, PROBES) for first, last in QUARTERS}
+        sweep = {run / "levels": code_sweep_deck(header, netlist, PROBES)}
         cpu = simulate_all({**blocks, **sweep, run / "noise_whole": whole_noise_deck(header, netlist)},
                            at_once=SIMULATIONS_AT_ONCE)
 
@@ -399,8 +397,9 @@ def main():
         cpu_sweep = sum(cpu[folder] for folder in sweep)
         cpu_noise = cpu[run / "noise_whole"]
 
-        quarters = [read_staircase(run / f"codes{first}", first, last, len(PROBES)) for first, last in QUARTERS]
-        far = np.concatenate([quarter[0] for quarter in quarters])
+        far, _ = read_code_sweep(run / "levels", len(PROBES))
+        gmin, iterations = sweep_effort(run / "levels")
+        blocks_gmin = sum(gmin_points((folder / "run.log").read_text(errors="replace")) for folder in blocks)
         frequency, (whole,) = read_spectrum(run / "noise_whole" / "noise_whole.txt")
         whole_noise = integrate_density(frequency, whole, *NOISE_BAND)
 
@@ -448,6 +447,9 @@ def main():
     figure("buffer_offset_change_mv", 1e3 * float(offsets.max() - offsets.min()))
     changes = [np.ptp(sample(dac)) for sample in parameters.buffer_samples]
     figure("buffer_sample_offset_change_mv", 1e3 * max(changes))
+    figure("gmin_points", gmin)
+    figure("dc_iterations", iterations)
+    figure("blocks_gmin_points", blocks_gmin)
     figure("cpu_blocks_minutes", cpu_blocks / 60)
     figure("cpu_sweep_minutes", cpu_sweep / 60)
     figure("cpu_noise_minutes", cpu_noise / 60)

@@ -1,12 +1,10 @@
 """Whole ramp on transistors with its logic, judged at the far end of the columns.
 
-The settled level of every code comes from a slow staircase of the same
-circuit, in two halves. The logic-driven ramp at 10 MHz runs unbroken from
+The settled level of every code comes from a .dc sweep of the same circuit,
+run beside the ramp. The logic-driven ramp at 10 MHz runs unbroken from
 reset through all 255 steps, the retrace, the hold and the first steps of a
 second ramp, because vbp_array carries a slow memory of the ramp so far (the
-note "Ramp bench: CPU time and segments"). The three simulations run two at a
-time, one thread each, the ramp beside the two staircases in turn, because
-each ngspice holds about 1.8 GB of the kit's models.
+note "Ramp bench: CPU time and segments").
 """
 
 import argparse
@@ -17,7 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from loud import LSB
-from loud.decks import HALVES, RAMP_UNITS, ROOT, active_netlist, read_staircase, simulate_all, staircase_deck, whole_circuit
+from loud.decks import (RAMP_UNITS, ROOT, active_netlist, code_sweep_deck, read_code_sweep, simulate_all, sweep_effort,
+                        whole_circuit)
 from loud.logic_power import logic_power_mw
 from loud.steps import rising_edges, sample, settle_errors, settling_time, step_errors
 from loud.waves import figure, read_columns
@@ -129,10 +128,6 @@ def gray_to_binary(gray):
     return binary
 
 
-def read_levels(run):
-    return np.concatenate([read_staircase(run / f"levels{first}", first, last, 1)[0] for first, last in HALVES])
-
-
 @dataclass
 class Judged:
     errors: dict        # ramp code or ("second", code) or ("start", ramp) -> settle error in LSB
@@ -209,15 +204,15 @@ def main():
         raise SystemExit(f"{LOGIC} is missing; run make rtl")
 
     ramp = Ramp(args.steps)
-    # the ramp, the longest, first
-    decks = {run / "ramp": ramp_deck(header, netlist, ramp)}
-    decks.update({run / f"levels{first}": staircase_deck(header, netlist, first, last, ["v(far)"])
-                  for first, last in HALVES})
-    simulate_all(decks)
-    times = os.times()
-    figure("cpu_minutes", (times.children_user + times.children_system) / 60)
+    cpu = simulate_all({run / "ramp": ramp_deck(header, netlist, ramp),
+                        run / "levels": code_sweep_deck(header, netlist, ["v(far)"])})
+    figure("cpu_minutes", sum(cpu.values()) / 60)
+    figure("cpu_ramp_minutes", cpu[run / "ramp"] / 60)
+    gmin, iterations = sweep_effort(run / "levels")
+    figure("gmin_points", gmin)
+    figure("dc_iterations", iterations)
 
-    levels = read_levels(run)
+    (levels,) = read_code_sweep(run / "levels", 1)
     judged = judge_ramp(run / "ramp", ramp, levels, dvdd)
     errors, samples = judged.errors, judged.samples
     expected_keys = set(range(1, args.steps + 1)) | {("start", 0)}

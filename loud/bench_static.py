@@ -1,7 +1,6 @@
 """Static code sweep of the whole circuit at the far end: INL, DNL, span and the buffer's offset change.
 
-The 256 codes run as two staircases of 128 codes side by side, each code held
-until it has settled.
+The 256 codes run as one .dc sweep, each code's solution started from the one before.
 """
 
 import os
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from loud import CODES
-from loud.decks import HALVES, active_netlist, read_staircase, simulate_all, staircase_deck
+from loud.decks import active_netlist, code_sweep_deck, read_code_sweep, simulate, sweep_effort
 from loud.linearity import endpoint_fit, worst
 from loud.waves import figure
 
@@ -22,13 +21,13 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = active_netlist(run)
 
-    simulate_all({run / f"codes{first}": staircase_deck(header, netlist, first, last, PROBES) for first, last in HALVES})
-    times = os.times()
-    figure("cpu_minutes", (times.children_user + times.children_system) / 60)
+    cpu = simulate(run / "levels", code_sweep_deck(header, netlist, PROBES))
+    figure("cpu_minutes", cpu / 60)
+    gmin, iterations = sweep_effort(run / "levels")
+    figure("gmin_points", gmin)
+    figure("dc_iterations", iterations)
 
-    halves = [read_staircase(run / f"codes{first}", first, last, len(PROBES)) for first, last in HALVES]
-    far = np.concatenate([half[0] for half in halves])
-    dac = np.concatenate([half[1] for half in halves])
+    far, dac = read_code_sweep(run / "levels", len(PROBES))
     lsb, inl, dnl = endpoint_fit(far)
     offset = far - dac
     figure("inl_lsb", abs(worst(inl)))

@@ -1,21 +1,28 @@
 """Decks of the whole circuit for the command benches, and their runs."""
 
 import os
+import re
 import subprocess
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from loud import CODES, STATIC_EDGE, STATIC_HOLD, STATIC_SAMPLE
-from loud.steps import hold_levels
+import numpy as np
+
+from loud import CODES
 from loud.waves import figure, read_vectors
 
 ROOT = Path(__file__).resolve().parent.parent
 RAMP_UNITS = CODES - 1
 
-# the 256 codes as two staircases, the second from an operating point at code 128
-HALVES = ((0, 127), (128, CODES - 1))
+# In the kit's HSPICE-compatible mode a .dc without event-driven instances solves every point
+# afresh, through gmin stepping in this circuit; one adc_bridge that nothing reads makes it start
+# each point by Newton from the point before.
+KEEP_NEWTON = """.model keep_newton adc_bridge(in_low={vdd/2} in_high={vdd/2})
+akeep_newton [vdd] [keep_newton_d] keep_newton"""
+
+GMIN_START = re.compile(r"Note: Starting (?:dynamic|true) gmin stepping")
 
 TRIM_NOMINAL = """* trim 16
 vtrim_high trim_high 0 {vdd}
@@ -89,44 +96,59 @@ xcolumns out far column_load
 """
 
 
-def staircase_deck(header, netlist, first, last, probes):
-    """Codes first to last, each held STATIC_HOLD, from an operating point at the first.
-
-    Writes the probes to levels.txt with wrdata.
-    """
-    points = [f"0 {first}"]
-    for index, code in enumerate(range(first + 1, last + 1), 1):
-        start = index * STATIC_HOLD
-        points.append(f"{start * 1e9:.6g}n {code - 1} {(start + STATIC_EDGE) * 1e9:.6g}n {code}")
-    staircase = "\n".join("+ " + point for point in points)
+def code_sweep_deck(header, netlist, probes, title="LOUD settled levels of every code"):
+    """A .dc sweep of the code drive over every code; writes the probes to levels.txt."""
     units = " ".join(f"unit_on{k}" for k in range(RAMP_UNITS))
-    stop = (last - first + 1) * STATIC_HOLD
     saved = " ".join(probes)
-    return f"""LOUD settled levels of codes {first} to {last}, slow staircase
+    return f"""{title}
 {whole_circuit(header, netlist)}
 .include {ROOT}/benches/parts/code_drive.spice
-vstaircase code 0 pwl(
-{staircase}
-+ )
+vcode code 0 0
 xdrive code {units} code_drive
-
-* A .dc sweep of this circuit falls into gmin stepping at every code, so each code is
-* held until it has settled; rshunt helps the one operating point at the start.
+{KEEP_NEWTON}
+* 1 Tohm from every node to ground, for the operating point at code 0
 .option klu rshunt=1e12 reltol=1e-4
 
 .control
 save {saved}
-tran 1n {stop * 1e9:.6g}n 0 100n
+dc vcode 0 {CODES - 1} 1
+rusage all
 wrdata levels.txt {saved}
 .endc
 .end
 """
 
 
-def read_staircase(folder, first, last, count):
-    """Settled level of each code of a staircase run, one array for each of its count probes."""
-    time, waves = read_vectors(folder / "levels.txt", count)
-    return [hold_levels(time, wave, STATIC_HOLD, STATIC_SAMPLE, last - first + 1) for wave in waves]
+def read_code_sweep(folder, count):
+    """Level of every code from a code sweep, one array for each of its count probes."""
+    codes, waves = read_vectors(folder / "levels.txt", count)
+    if not np.array_equal(codes, np.arange(CODES)):
+        raise SystemExit(f"{folder.name}: the sweep did not reach every code")
+    return waves
+
+
+def gmin_points(text):
+    """Points of an ngspice log that were solved through gmin stepping."""
+    return len(GMIN_START.findall(text))
+
+
+def total_iterations(text):
+    """ngspice's count of Newton iterations, from the one 'rusage all' report in a log."""
+    found = re.findall(r"^Total iterations = (\S*)\s*$", text, flags=re.M)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} reports of the total iterations, expected one")
+    if not found[0].isdigit():
+        raise ValueError(f"total iterations '{found[0]}' is not a count")
+    return int(found[0])
+
+
+def sweep_effort(folder):
+    """(points in gmin stepping, Newton iterations) of a .dc run from its log."""
+    text = (folder / "run.log").read_text(errors="replace")
+    try:
+        return gmin_points(text), total_iterations(text)
+    except ValueError as error:
+        raise SystemExit(f"{folder.name}: {error}") from None
 
 
 def simulate(folder, text):

@@ -90,18 +90,3 @@ def settling_time(time, signal, start, target, tolerance, stop=None):
     if last == np.nonzero(inside)[0][-1]:
         raise ValueError("the signal has not settled by the end of the window")
     return float(time[last + 1] - start)
-
-
-def hold_levels(time, signal, hold, before, count):
-    """Level of each code of a staircase, `before` the end of its hold.
-
-    Code k is held from k * hold to (k + 1) * hold. The waveform must cover
-    every hold.
-    """
-    if not 0 < before < hold:
-        raise ValueError("the sample must lie inside the hold")
-    time = np.asarray(time, dtype=float)
-    if time.size < 2 or time[-1] < count * hold - before:
-        raise ValueError("the waveform ends before the last hold")
-    instants = (np.arange(count) + 1) * hold - before
-    return sample(time, signal, instants)

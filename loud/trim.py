@@ -44,13 +44,6 @@ def search(measure, target, bits=TRIM_BITS):
     return choice, measured[choice], dict(tried)
 
 
-def pin_levels(code, high, bits=TRIM_BITS):
-    """Levels of the trim pins for a code, trim0 (one unit) first."""
-    if int(code) != code or not 0 <= code < (1 << bits):
-        raise ValueError(f"trim code {code} outside 0 to {(1 << bits) - 1}")
-    return [high if int(code) >> bit & 1 else 0.0 for bit in range(bits)]
-
-
 def drift(starts):
     """Largest less smallest start over temperature, from a map of temperature to start."""
     values = [float(value) for value in starts.values()]

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Operating points of the whole circuit at fixed codes, beside the settled levels of a static bench run.
+"""Operating points of the whole circuit at fixed codes, beside the levels of a static bench run's .dc sweep.
 
 The decks include the header and netlist that signoff wrote for the run, and
-their folders go beside the run's staircases.
+their folders go beside the run's sweep.
 """
 
 import os
@@ -28,7 +28,7 @@ def op_deck(header, netlist, code):
 vcode code 0 {code}
 xdrive code {units} code_drive
 
-* the staircase's options
+* the sweep's options
 .option klu rshunt=1e12 reltol=1e-4
 
 .control
@@ -43,9 +43,9 @@ def main():
     if len(sys.argv) < 3:
         raise SystemExit("usage: op_levels.py STATIC_RUN_FOLDER CODE...")
     run = Path(sys.argv[1]).resolve()
-    staircase = np.loadtxt(run / "static_levels.txt")
+    swept = np.loadtxt(run / "static_levels.txt")
 
-    print("code  staircase_v  op_v  difference_uv  difference_lsb  op_out_dac_v  op_vbp_array_v  cpu_s")
+    print("code  sweep_v  op_v  difference_uv  difference_lsb  op_out_dac_v  op_vbp_array_v  cpu_s")
     for code in map(int, sys.argv[2:]):
         folder = run / f"op{code}"
         before = os.times()
@@ -55,7 +55,7 @@ def main():
 
         table = read_columns(folder / "op.txt", 6)
         far, dac, bias = table[0, 1], table[0, 3], table[0, 5]
-        level = staircase[code, 1]
+        level = swept[code, 1]
         print(f"{code}  {level:.7f}  {far:.7f}  {1e6 * (level - far):.2f}  {(level - far) / LSB:.5f}  {dac:.7f}  {bias:.6f}  {cpu:.0f}")
 
 

@@ -12,7 +12,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from loud import LSB  # noqa: E402
-from loud.bench_ramp import FIRST_EDGE, FIRST_STEP_EDGE, JUDGE_DELAY, PERIOD, read_levels  # noqa: E402
+from loud.bench_ramp import FIRST_EDGE, FIRST_STEP_EDGE, JUDGE_DELAY, PERIOD  # noqa: E402
+from loud.decks import read_code_sweep  # noqa: E402
 from loud.waves import read_columns  # noqa: E402
 
 ZOOM = (100, 104)
@@ -27,7 +28,7 @@ def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: plot_ramp.py RUN_FOLDER OUTPUT.png")
     run, output = Path(sys.argv[1]), Path(sys.argv[2])
-    levels = read_levels(run)
+    (levels,) = read_code_sweep(run / "levels", 1)
 
     table = read_columns(run / "ramp" / "ramp.txt", 22)
     time, far = table[:, 0], table[:, 1]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from loud.steps import hold_levels, rising_edges, sample, settle_errors, settling_time, step_errors
+from loud.steps import rising_edges, sample, settle_errors, settling_time, step_errors
 
 LSB = 0.6 / 255
 
@@ -117,30 +117,6 @@ def test_missing_code_level_fails():
 def test_falling_time_fails():
     with pytest.raises(ValueError):
         rising_edges([0, 2, 1], [0, 1, 0], 0.5)
-
-
-def test_hold_levels_sample_the_end_of_each_hold():
-    time = np.linspace(0, 4e-6, 4001)
-    code = np.floor(time / 1e-6)
-    settling = 1 - np.exp(-(time - code * 1e-6) / 50e-9)
-    signal = 0.3 + 0.01 * (code - 1 + settling)
-    signal[time < 1e-6] = 0.3
-    levels = hold_levels(time, signal, 1e-6, 10e-9, 4)
-    assert np.allclose(levels, [0.3, 0.31, 0.32, 0.33], atol=1e-9)
-
-
-def test_hold_levels_catch_an_early_sample():
-    time = np.linspace(0, 2e-6, 2001)
-    signal = np.where(time < 1e-6, 0.0, 1.0 - np.exp(-(time - 1e-6) / 100e-9))
-    late = hold_levels(time, signal, 1e-6, 10e-9, 2)[1]
-    early = hold_levels(time, signal, 1e-6, 900e-9, 2)[1]
-    assert late > 0.9999 and early < 0.64
-
-
-def test_hold_levels_of_a_short_waveform_fail():
-    time = np.linspace(0, 1.5e-6, 100)
-    with pytest.raises(ValueError):
-        hold_levels(time, time, 1e-6, 10e-9, 2)
 
 
 def test_settling_time_ends_at_its_window():

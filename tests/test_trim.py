@@ -1,13 +1,11 @@
-import io
-import shutil
 from pathlib import Path
 
 import pytest
 
 from loud import LSB
-from loud.bench_trim import StartBench, write_deck, write_spiceinit
+from loud.bench_trim import DRIFT_SWEEP, StartBench, binary_to_gray, gray_to_binary, trim_register, write_deck, write_spiceinit
 from loud.session import Session, SessionError
-from loud.trim import drift, pin_levels, search
+from loud.trim import drift, search
 
 CASES = Path(__file__).parent / "cases"
 
@@ -42,17 +40,6 @@ def test_failed_measurement_fails():
         search(lambda trim: float("nan"), 0.300)
 
 
-@pytest.mark.parametrize("code, expected", [(16, [0, 0, 0, 0, 1.8]), (1, [1.8, 0, 0, 0, 0]), (6, [0, 1.8, 1.8, 0, 0]), (0, [0] * 5), (31, [1.8] * 5)])
-def test_pin_levels(code, expected):
-    assert pin_levels(code, 1.8) == expected
-
-
-@pytest.mark.parametrize("code", [-1, 32, 2.5])
-def test_pin_levels_outside_the_range_fail(code):
-    with pytest.raises(ValueError):
-        pin_levels(code, 1.8)
-
-
 @pytest.mark.parametrize("starts", [{0: 0.2990, 27: 0.3000, 85: 0.3030}, {0: 0.3030, 27: 0.3000, 85: 0.2990}, {0: 0.3000, 27: 0.3030, 85: 0.2990}])
 def test_drift_is_largest_less_smallest(starts):
     assert drift(starts) == pytest.approx(0.0040)
@@ -67,39 +54,79 @@ def test_drift_without_starts_fails(starts):
 @pytest.fixture
 def stand_in(tmp_path):
     deck = tmp_path / "trim_stand_in.sp"
-    shutil.copy(CASES / "trim_stand_in.sp", deck)
+    text = (CASES / "trim_stand_in.sp").read_text()
+    deck.write_text(text + "\n".join(trim_register()) + "\n.end\n")
     write_spiceinit(tmp_path)
     with Session(deck) as session:
-        yield session
+        yield StartBench(session, tmp_path)
+
+
+def stand_in_start(code, temp=27):
+    """Start of the stand-in, worked by hand: rbase's conductance sets the weight of vbase."""
+    lsb = 0.6 / 255
+    base = (0.300 + (5.4 - 16) * lsb) * 765 / 734
+    base_conductance = 734 / 1.6e6 / (1 + 1e-3 * (temp - 27))
+    pins = sum(1.8 * (code >> bit & 1) * (1 << bit) / 1.6e6 for bit in range(5))
+    return (base * base_conductance + pins) / (base_conductance + 31 / 1.6e6)
+
+
+def test_register_sets_each_pin_from_its_bit(tmp_path):
+    deck = tmp_path / "register.sp"
+    loads = "\n".join(f"rload{bit} trim{bit} 0 1g" for bit in range(5))
+    deck.write_text("trim register alone\n.param vdd = 1.8\n" + "\n".join(trim_register()) + f"\n{loads}\n.end\n")
+    write_spiceinit(tmp_path)
+    with Session(deck) as session:
+        session.run("op")
+        assert [session.value(f"v(trim{bit})") for bit in range(5)] == pytest.approx([0, 0, 0, 0, 1.8], abs=1e-5)
+        session.run("dc vtrim_step 0 31 1")
+        for step, code in ((0, 0), (1, 1), (2, 3), (3, 2), (6, 5), (16, 24), (21, 31), (31, 16)):
+            levels = [session.value(f"v(trim{bit})[{step}]") for bit in range(5)]
+            assert levels == pytest.approx([1.8 * (code >> bit & 1) for bit in range(5)], abs=1e-5)
 
 
 def test_search_on_the_stand_in(stand_in):
-    bench = StartBench(stand_in, 1.8, log=io.StringIO())
-    untrimmed = bench.begin(27, 16)
-    trim, start, measured = search(bench.measure, 0.300)
-    assert untrimmed == pytest.approx(0.300 + 5.4 * LSB, abs=1e-6)
+    table = stand_in.starts()
+    assert table == pytest.approx([stand_in_start(code) for code in range(32)], abs=1e-7)
+    assert table[16] == pytest.approx(0.300 + 5.4 * LSB, abs=1e-6)
+    trim, start, measured = search(lambda code: table[code], 0.300)
     assert trim == 11
     assert start == pytest.approx(0.300 + 0.4 * LSB, abs=1e-6)
     assert measured[8] == pytest.approx(0.300 - 2.6 * LSB, abs=1e-6)
-
-    assert bench.begin(85, trim) == pytest.approx(start, abs=1e-6)
-    assert bench.time < 1e-6
+    assert stand_in.gmin == {"search": 0}
 
 
-def test_slow_level_fails(stand_in):
-    stand_in.run("alter cfar 1n")
-    bench = StartBench(stand_in, 1.8, log=io.StringIO())
-    bench.begin(27, 16)
-    with pytest.raises(SessionError, match="still moved"):
-        bench.measure(8)
+def test_drift_sweep_holds_the_trimmed_code(stand_in):
+    stand_in.starts()
+    starts = stand_in.drift_starts(11)
+    first, last, step = DRIFT_SWEEP
+    assert sorted(starts) == list(range(first, last + 1, step))
+    for temp, level in starts.items():
+        assert level == pytest.approx(stand_in_start(11, temp), abs=1e-7)
+    # the lowest temperature lies at the low end, so a reversed sweep would show
+    assert starts[0] < starts[85]
+    assert stand_in.gmin == {"search": 0, "drift": 0}
+
+
+def test_missing_sweep_output_fails(stand_in):
+    with pytest.raises(SessionError):
+        stand_in.sweep("search", "dc vtrim_step 0 3 1", list(range(32)))
 
 
 def test_deck_holds_the_whole_circuit(tmp_path):
-    deck = write_deck(tmp_path, "/header.spice", "/cells.spice", 1.8).read_text()
+    deck = write_deck(tmp_path, "/header.spice", "/cells.spice").read_text()
     assert deck.count("\nrdrive") == 255
-    assert "vtrim4 trim_source4 0 pulse(1.8 1.8 " in deck
-    assert "vtrim0 trim_source0 0 pulse(0 0 " in deck
+    assert "vtrim_step trim_step 0 31\n" in deck
+    assert deck.count("\nbtrim") == 5 and deck.count("\nrtrim") == 5
+    assert "akeep_newton [vdd]" in deck
     ports = deck.split("xdut ")[1].split("+ loud_ramp")[0].split()
     assert ports[:4] == ["vdd", "0", "vref", "out"]
     assert [port for port in ports if port != "+"][4:] == [f"unit_on{k}" for k in range(255)] + [f"trim{bit}" for bit in range(5)]
     assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1")
+
+
+def test_gray_order_moves_one_bit_a_step_and_maps_back():
+    codes = [binary_to_gray(step) for step in range(32)]
+    assert sorted(codes) == list(range(32))
+    assert all(bin(first ^ second).count("1") == 1 for first, second in zip(codes, codes[1:]))
+    assert [gray_to_binary(code) for code in codes] == list(range(32))
+    assert binary_to_gray(2) == 3 and gray_to_binary(24) == 16
