@@ -18,7 +18,7 @@ from loud import LSB
 from loud.decks import (RAMP_UNITS, ROOT, active_netlist, code_sweep_deck, read_code_sweep, simulate_all, sweep_effort,
                         whole_circuit)
 from loud.logic_power import logic_power_mw
-from loud.steps import rising_edges, sample, settle_errors, settling_time, step_errors
+from loud.steps import sample, settle_errors, settling_time, step_errors
 from loud.waves import figure, read_columns
 
 LOGIC = ROOT / "build" / "rtl" / "loud_logic_cosim.vvp"
@@ -74,13 +74,11 @@ def ramp_deck(header, netlist, ramp):
     reset_source = (f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE * 1e9:.6g}n 0"
                     f" {RESET_RELEASE * 1e9 + 0.5:.6g}n {{dvdd}})")
     outputs = [f"unit_on{k}" for k in range(RAMP_UNITS)] + [f"code{bit}" for bit in range(8)]
+    phase = 360 * (0.5 - FIRST_EDGE / PERIOD) % 360
     lines = [
         f"LOUD ramp at 10 MHz with its logic, {ramp.steps} steps",
         whole_circuit(header, netlist),
-        "* clock, reset and run through 50 ohm, 0.5 ns edges",
-        f"vclock clock_source 0 pulse(0 {{dvdd}} {FIRST_EDGE * 1e9 - 0.25:.6g}n 0.5n 0.5n 49.5n 100n)",
-        "rclock clock_source clk 50",
-        "cclock clk 0 20f",
+        "* reset and run through 50 ohm, 0.5 ns edges",
         reset_source,
         "rreset reset_source rst_n 50",
         "creset rst_n 0 20f",
@@ -88,10 +86,16 @@ def ramp_deck(header, netlist, ramp):
         "rrun run_source run 50",
         "crun run 0 20f",
         "",
-        "* logic in Icarus; one threshold, so that no X reaches it",
+        "* The clock is digital, because each corner of an analog pulse cuts the time step.",
+        "* ngspice's d_osc ignores rise_delay and switches exactly on its period.",
+        f".model clock d_osc(cntl_array=[0 1] freq_array=[{1 / PERIOD:.6g} {1 / PERIOD:.6g}] duty_cycle=0.5"
+        f" init_phase={phase:.6g})",
+        "aclock 0 clk_d clock",
+        "",
+        "* logic in Icarus, its outputs 2 ns after the clock; one threshold, so that no X reaches it",
         ".model threshold adc_bridge(in_low={dvdd/2} in_high={dvdd/2})",
-        "aclock [clk rst_n run] [clk_d rst_n_d run_d] threshold",
-        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{LOGIC}\"]",
+        "acontrol [rst_n run] [rst_n_d run_d] threshold",
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{LOGIC}\"] delay=2n",
         "alogic [clk_d rst_n_d run_d] [" + " ".join(f"{name}_d" for name in outputs) + "] logic",
         "",
         "* output register pins, one bridge each, 200 ohm drive",
@@ -109,9 +113,9 @@ def ramp_deck(header, netlist, ramp):
         ".option klu rshunt=1e12",
         "",
         ".control",
-        f"save v(far) v(clk) i(vsupply) {codes}",
+        f"save v(far) i(vsupply) {codes}",
         f"tran 0.5n {stop * 1e9:.6g}n 0 5n",
-        f"wrdata ramp.txt v(far) v(clk) i(vsupply) {codes}",
+        f"wrdata ramp.txt v(far) i(vsupply) {codes}",
         ".endc",
         ".end",
         "",
@@ -138,18 +142,17 @@ class Judged:
 
 
 def judge_ramp(folder, ramp, levels, dvdd):
-    table = read_columns(folder / "ramp.txt", 2 * 11)
+    table = read_columns(folder / "ramp.txt", 2 * 10)
     time = table[:, 0]
-    far, clk, supply = table[:, 1], table[:, 3], table[:, 5]
-    bits = np.column_stack([table[:, 7 + 2 * bit] for bit in range(8)])
+    far, supply = table[:, 1], table[:, 3]
+    bits = np.column_stack([table[:, 5 + 2 * bit] for bit in range(8)])
 
-    edges = rising_edges(time, clk, dvdd / 2)
-    edges = edges[edges + PERIOD / 2 < time[-1]]
+    expected = np.array(ramp.expected_codes())
+    edges = ramp.edge_time(np.arange(expected.size))
+    if edges[-1] + PERIOD / 2 >= time[-1]:
+        raise SystemExit(f"{folder.name}: the run ends at {time[-1] * 1e9:.6g} ns, before its last step")
     gray_bits = np.column_stack([sample(time, bits[:, bit], edges + PERIOD / 2) for bit in range(8)]) > dvdd / 2
     codes = gray_to_binary((gray_bits * (1 << np.arange(8))).sum(axis=1))
-    expected = np.array(ramp.expected_codes())
-    if codes.size != expected.size:
-        raise SystemExit(f"{folder.name}: {codes.size} clock edges, expected {expected.size}")
     if not np.array_equal(codes, expected):
         wrong = np.nonzero(codes != expected)[0][0]
         raise SystemExit(f"{folder.name}: edge {wrong} loaded code {codes[wrong]}, expected {expected[wrong]}")

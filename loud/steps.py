@@ -1,21 +1,6 @@
 import numpy as np
 
 
-def rising_edges(time, signal, threshold):
-    """Times at which signal rises through threshold, interpolated."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.size < 2:
-        raise ValueError("time and signal must be equal arrays of two or more points")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time must not fall")
-    above = signal >= threshold
-    crossings = np.nonzero(~above[:-1] & above[1:])[0]
-    low, high = signal[crossings], signal[crossings + 1]
-    fraction = (threshold - low) / (high - low)
-    return time[crossings] + fraction * (time[crossings + 1] - time[crossings])
-
-
 def sample(time, signal, instants):
     """Signal at the given instants, linear between points."""
     time = np.asarray(time, dtype=float)

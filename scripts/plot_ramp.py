@@ -30,7 +30,7 @@ def main():
     run, output = Path(sys.argv[1]), Path(sys.argv[2])
     (levels,) = read_code_sweep(run / "levels", 1)
 
-    table = read_columns(run / "ramp" / "ramp.txt", 22)
+    table = read_columns(run / "ramp" / "ramp.txt", 20)
     time, far = table[:, 0], table[:, 1]
 
     figure, (whole, zoom) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=100)

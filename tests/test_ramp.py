@@ -72,13 +72,11 @@ def write_ramp(folder, ramp, errors=(), dvdd=1.8):
     for wrong, lsb in errors:
         hit = first_ramp & (code == wrong) & (since >= 70e-9) & (since <= 80e-9)
         far = far + np.where(hit, lsb * LSB, 0.0)
-    phase = (time - FIRST_EDGE + 0.25e-9) % PERIOD
-    clk = np.where((time >= FIRST_EDGE - 0.25e-9) & (phase < 50e-9), dvdd, 0.0)
     gray = code ^ (code >> 1)
     bits = [np.where((gray >> bit) & 1, dvdd, 0.0) for bit in range(8)]
     supply = np.full(time.size, -1e-3)
     columns = []
-    for vector in [far, clk, supply] + bits:
+    for vector in [far, supply] + bits:
         columns += [time, vector]
     folder.mkdir(parents=True, exist_ok=True)
     np.savetxt(folder / "ramp.txt", np.column_stack(columns))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from loud.steps import rising_edges, sample, settle_errors, settling_time, step_errors
+from loud.steps import sample, settle_errors, settling_time, step_errors
 
 LSB = 0.6 / 255
 
@@ -14,13 +14,6 @@ def staircase(tau, steps=10, period=100e-9, delay=2e-9):
         edge = step * period + delay
         level += np.where(time > edge, LSB * (1 - np.exp(-np.clip(time - edge, 0, None) / tau)), 0.0)
     return time, level
-
-
-def test_edges_are_found_on_the_rising_side():
-    time = np.linspace(0, 1e-6, 10001)
-    clock = np.where((time % 100e-9) < 50e-9, 0.0, 1.8)
-    edges = rising_edges(time, clock, 0.9)
-    assert np.allclose(edges, 50e-9 + 100e-9 * np.arange(10), atol=0.2e-9)
 
 
 def test_settle_error_of_first_order_step():
@@ -112,11 +105,6 @@ def test_missing_code_level_fails():
     time, level = staircase(1e-9)
     with pytest.raises(ValueError):
         settle_errors(time, level, [100e-9], [200e-9], [12], np.zeros(10), 60e-9, LSB)
-
-
-def test_falling_time_fails():
-    with pytest.raises(ValueError):
-        rising_edges([0, 2, 1], [0, 1, 0], 0.5)
 
 
 def test_settling_time_ends_at_its_window():
