@@ -34,7 +34,7 @@ xprobe vdd_array 0 vbp_array vcp out_dac 0 vdd_array unit_cell
 .nodeset v(xvtoi.xcore.vbp)=0.5 v(vbp_array)=0.5 v(vcp)=0.7 v(nbias)=0.8 v(rbias)=0.6 v(out_dac)=0.94
 
 .control
-save all @m.xvtoi.xcore.xref1.xsource.msky130_fd_pr__pfet_01v8[id] @m.xvtoi.xcore.xref1.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xvtoi.xcore.xref1.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xprobe.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xprobe.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xvtoi.xcore.xbias_diode.msky130_fd_pr__nfet_01v8[id]
+save all @m.xvtoi.xcore.xref1.xsource.msky130_fd_pr__pfet_01v8[id] @m.xvtoi.xcore.xref1.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xvtoi.xcore.xref1.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xprobe.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xprobe.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xvtoi.xcore.xbias_diode.msky130_fd_pr__nfet_01v8[id] @m.xvtoi.xcore.xamp.xtail.msky130_fd_pr__pfet_01v8[vdsat]
 op
 
 * reference
@@ -50,6 +50,7 @@ let source_margin_mv = 1e3 * (v(vdd) - v(xvtoi.xcore.xref1.s) - @m.xvtoi.xcore.x
 let cascode_margin_mv = 1e3 * (v(xvtoi.xcore.xref1.s) - v(xvtoi.xcore.xref1.c) - @m.xvtoi.xcore.xref1.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let array_source_margin_mv = 1e3 * (v(vdd_array) - v(xprobe.s) - @m.xprobe.xsource.msky130_fd_pr__pfet_01v8[vdsat])
 let array_cascode_margin_mv = 1e3 * (v(xprobe.s) - v(xprobe.c) - @m.xprobe.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail_margin_mv = 1e3 * (v(vdd) - v(xvtoi.xcore.xamp.tail) - @m.xvtoi.xcore.xamp.xtail.msky130_fd_pr__pfet_01v8[vdsat])
 let out_dac_v = v(out_dac)
 
 * supply
@@ -66,6 +67,7 @@ echo "source_margin_mv = $&source_margin_mv"
 echo "cascode_margin_mv = $&cascode_margin_mv"
 echo "array_source_margin_mv = $&array_source_margin_mv"
 echo "array_cascode_margin_mv = $&array_cascode_margin_mv"
+echo "tail_margin_mv = $&tail_margin_mv"
 echo "out_dac_v = $&out_dac_v"
 echo "supply_ua = $&supply_ua"
 echo "bias_supply_ua = $&bias_supply_ua"

@@ -9,10 +9,10 @@ xbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=
 
 * input stage
 xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 24/3 standard vt, wells on the tail: its offset sets the span, and this vt matches twice as well
-* as the low-vt one for a third of the gate area on rbias, whose pole closes in on the loop's crossover
-xinn first_diode inn tail tail sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xinp first inp tail tail sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* low vt, so the tail stays in saturation at ss, 0 C and 1.71 V
+* 40/4 with wells on the tail, since its offset sets the span. Its gate loads rbias, whose pole sits a few mhz above the crossover
+xinn first_diode inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xinp first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * nbias density at 16 times the area, so the load adds under 1 mV of offset and tracks the output stage
 xload_diode first_diode first_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload first first_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -24,7 +24,8 @@ xdrive_b out first vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 
 xsource out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * miller compensation
-* 5 pf, with about 33 kohm of nulling resistance putting the zero in the left half plane
-xcomp first zero sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xnull zero out vss sky130_fd_pr__res_high_po w=1 l=100
+* 9.8 pf, with about 31 kohm of nulling resistance putting the zero in the left half plane
+* above the zero the loop gain goes with the pair's gm times the resistance, which sets the crossover and the gain margin
+xcomp first zero sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xnull zero out vss sky130_fd_pr__res_high_po w=1 l=94
 .ends

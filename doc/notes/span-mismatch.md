@@ -10,6 +10,8 @@ The kit's threshold mismatch is 10.9 mV um for pfet_01v8_lvt, 5.9 mV um for pfet
 
 Every candidate was run at tt on the vtoi block bench under mismatch and on stab_vtoi, the loop gain of the whole circuit. The sizes kept are a pfet_01v8 24/3 pair for xinp and xinn (1.0 mV of pair offset with 72 um2 of gate on rbias) and an nfet_01v8 8/8 load for xload and xload_diode (the output stage's density, 16 times the area, about 0.8 mV), with xdrive_a and xdrive_b left at 2/2.
 
+The 24/3 pair left the tail in triode at ss_cold and was later replaced by a low-Vt 40/4 pair (the note "miller_amp's tail at ss_cold").
+
 | Pair | Load, drive | Offset sigma, % of vref (samples) | stab_vtoi phase margin, tt / ss_cold / ff_hot (deg) |
 |---|---|---|---|
 | lvt 8/1 | 2/2, 2/2 | 1.06 (40) | 80.5 at tt, 79.3 at ss_cold the worst, in the CI run |
