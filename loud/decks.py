@@ -19,8 +19,11 @@ RAMP_UNITS = CODES - 1
 # In the kit's HSPICE-compatible mode a .dc without event-driven instances solves every point
 # afresh, through gmin stepping in this circuit; one adc_bridge that nothing reads makes it start
 # each point by Newton from the point before.
+# For the first maxord points after the operating point the sweep's newest state vector has never
+# been written, and those points fall into gmin stepping, so maxord is 1 in these dc-only decks.
 KEEP_NEWTON = """.model keep_newton adc_bridge(in_low={vdd/2} in_high={vdd/2})
-akeep_newton [vdd] [keep_newton_d] keep_newton"""
+akeep_newton [vdd] [keep_newton_d] keep_newton
+.option maxord=1"""
 
 GMIN_START = re.compile(r"Note: Starting (?:dynamic|true) gmin stepping")
 

@@ -33,10 +33,18 @@ The staircase's DNL sat at code 127, where its second staircase began from a fre
 
 ## The first points
 
-The operating point at the first code always needs gmin stepping, and at tt and ff_hot the next two points do too; later points converge by Newton. Runs of five points on the same tt header and extracted netlist, outside the project, showed:
+The operating point at the first code always needs gmin stepping, and at tt and ff_hot the next two points did too; later points converge by Newton. Runs of five points on the same tt header and extracted netlist showed that the three points fall at the start of any sweep (codes 0 to 2, 2 to 4, 100 to 102, and steps of a quarter code alike), that vtoi alone with nothing swept repeats them, and that the Sparse solver, itl2 of 150 to 500, the default reltol, abstol = 1e-10 and a deck without rshunt leave them as they are.
 
-- The three points fall at the start of any sweep (codes 0 to 2, 2 to 4, 100 to 102, and steps of a quarter code alike), so they follow the fresh solution, not a code.
-- vtoi alone, nothing in it swept, repeats them, and so does the Sparse solver in place of KLU. They vanish with one or two reference units in place of fifteen, or without the pull-down xn1 of each unit's driver, and with xn1 at l = 0.18 um in place of 0.15 um only the operating point is left.
-- With xn1 at 0.18 um in every unit (the drawn array's too, edited into the extracted netlist), any two of vtoi, the array and the buffer, with an ideal bias or current in place of the third, needed the operating point alone, but the three together still needed three points. In the whole circuit at 0.15 um, itl2 = 150 or 500, the default reltol, abstol = 1e-10 and a deck without rshunt left the three points as they were, and so did itl2 = 300 at 0.18 um.
+The points after the operating point follow the integration order. ngspice keeps a ring of maxord + 2 state vectors, copies the operating point's vector into the next one, and rotates the ring at every point, so for the first maxord points the newest vector has never been written. On a batch deck of the trim bench at tt with a dummy source swept and nothing else changing, the points after the operating point that fell into gmin stepping were 1 with maxord = 1, 2 with the default of 2 and 6 with gear and maxord = 6, and the next point converged by Newton each time. A warm-up sweep does not help, because ngspice allocates the vectors again for every analysis. Which device load reads the unwritten vector was not found. The unit driver's pull-down sets whether such a point converges in vtoi alone: with xn1 at l = 0.18 um in place of 0.15 um only the operating point is left there, but not in the whole circuit.
 
-The cause in the whole circuit was not isolated, so the circuit keeps its 0.15 um pull-downs, which the drawn array also has, and the rows allow 4 points.
+Every .dc deck now sets maxord = 1 beside its event-driven instance (KEEP_NEWTON in loud.decks). The decks run no transient, and the levels moved only within the solver's tolerance (0.0000004 LSB of INL). `signoff sim signoff/loud.toml static --corner tt --samples 0` on the work tree of 2026-12-24 (miller_amp with its 40/4 pair) gave:
+
+| Figure | maxord = 2 | maxord = 1 |
+|---|---|---|
+| points in gmin stepping | 3 | 2 |
+| iterations | 6,483 | 5,125 |
+| sweep CPU (min) | 2.02 | 1.16 |
+| INL (LSB) | 0.0074778, code 147 | 0.0074782, code 147 |
+| DNL (LSB) | 0.00015635 | 0.00015635 |
+
+The maxord = 2 column is the nominal run of `signoff sim signoff/loud.toml static --corner tt --samples 8` on the same tree, beside eight other simulations, so its CPU is only indicative. The circuit keeps its 0.15 um pull-downs, which the drawn array also has, and the rows allow 4 points.

@@ -6,7 +6,16 @@ The trim bench takes every trial of the start trim from one .dc sweep of the tri
 
 ## Cause
 
-The three points at the start of every sweep are those of the note "Static code sweep: gmin stepping at every code". The others fall at steps where a trim pin moves, one unit (trim0) or sixteen (trim4) at once, while a ramp unit's line moving in the code sweep converges by Newton. The difference between the two kinds of step was not isolated.
+Two of the points at the start of every sweep come from the integration order (the note "Static code sweep: gmin stepping at every code"). The others fall at steps where a trim pin moves, and they come from ramp_buffer near the bottom of its range. Batch decks of the search sweep at tt, run on copies of the bench's deck, showed:
+
+| Deck | Points in gmin stepping | Iterations |
+|---|---|---|
+| as the bench, code 0 | 8 | 10,192 |
+| ramp units 0 to 127 on (code 128) | 3 | 4,101 |
+| code 0, ramp_buffer replaced by an ideal unity-gain source | 3 | 2,240 |
+| code 0, ramp_buffer without its NMOS pair and tail | 8 | 9,070 |
+
+So the trim units converge from step to step where the buffer sits higher in its range, and the NMOS pair is not what fails. At code 0 the buffer's output holds 0.3 V, so its NMOS cascodes and folding sinks run with little drain voltage under the gain-boost loop. Which device fails its Newton try was not isolated. With maxord = 1 and each code held for three points the moves into steps 8, 16 and 28 still failed, so the prediction from the point before is not the cause either.
 
 ## Attempts
 
@@ -20,5 +29,8 @@ Each attempt ran the trim deck of the tt corner (header and extracted netlist of
 | Gray order, itl2 = 200 (batch) | 32 | 8 | 20,415 |
 | Gray order, the moving pin over four quarter steps (batch) | 125 | 10 | 14,682 |
 | Gray order, whole steps, the bench at tt | 32 + 18 | 8 in the search sweep, 3 in the drift sweep | 13,293 |
+| maxord = 1 (batch, search and drift) | 32 + 18 | 7 and 2 | 11,212 |
+| maxord = 1, each code held for three points (batch) | 96 | 6 | 8,720 |
+| maxord = 1, each step a ramp of 10 points (bench at tt / ss_cold / ff_hot) | 311 + 18 | 4 / 18 / 18 in the search sweep | 9,101 / 24,613 / 20,652 |
 
-The bench keeps the Gray order with whole steps, the fewest points and iterations, and takes 4.2 CPU-minutes at tt. The row trim_gmin stays on the pending list with its figure.
+The bench keeps the Gray order with whole steps and maxord = 1 from the static sweep. `signoff sim signoff/loud.toml trim --corner tt --samples 0` on the work tree of 2026-12-24 gave 7 points in the search sweep, 2 in the drift sweep, 10,856 iterations and 2.16 CPU-minutes. The ramped steps met the row at tt only, so they were not kept. The row trim_gmin stays on the pending list with its figure until ramp_buffer's low end is reworked with its input stage (design review, finding 32).
