@@ -61,13 +61,9 @@ flow: setup rtl
 # decks of the trim bench's first mismatch sample at each corner, outside CI
 SPEC ?= build/signoff/loud/spec
 plots:
-	sweeps=""; for corner in tt ss_cold ff_hot; do \
-	  $(PYTHON) scripts/trim_sweep.py $(SPEC)/trim/$${corner}_temp_27_sample_1 build/trim_sweep/$$corner & \
-	  sweeps="$$sweeps $$!"; \
-	done; for sweep in $$sweeps; do wait $$sweep || exit 1; done
 	$(PYTHON) scripts/plot_datasheet.py linearity $(SPEC) doc/plots/inl_dnl.png
 	$(PYTHON) scripts/plot_datasheet.py noise $(SPEC) doc/plots/noise_density.png
-	$(PYTHON) scripts/plot_datasheet.py trim build/trim_sweep doc/plots/start_trim.png
+	$(PYTHON) scripts/plot_datasheet.py trim $(SPEC) doc/plots/start_trim.png
 	$(PYTHON) scripts/plot_datasheet.py yield $(SPEC) doc/plots/model_inl.png
 	$(PYTHON) scripts/plot_ramp.py $(SPEC)/ramp/tt doc/plots/ramp_far_end.png
 

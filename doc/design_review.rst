@@ -170,7 +170,9 @@ hand. Rows 12 to 22 came from that reading; rows 23 to 25 were met while buildin
    * - 17
      - The span spread by about 1 % under mismatch.
      - Eight samples ran from 592.7 mV to 612.2 mV, mostly miller_amp's offset.
-     - A standard-Vt 24/3 input pair with an 8/8 load. The span sigma is now 0.195 %.
+     - A standard-Vt 24/3 input pair with an 8/8 load, which gave a span sigma of 0.195 %. The
+       pair is now low-Vt 40/4, for the tail's headroom (finding 26 of the review of the built
+       specification, below).
      - span_mismatch, a row of the project's own at eight samples.
    * - 18
      - The unit_on lines could kick vbp_array.
@@ -290,3 +292,57 @@ Findings while building the model, the logic's benches and the flow
      - None needed: the slack is positive at both corners with the 5 % derate. A larger
        HOLD_SLACK_MARGIN is the lever if it falls.
      - flow_hold_slack.
+
+Review of the built specification
+---------------------------------
+
+"Design review of the LOUD plan", in its section "Review of the built specification, and of the plan for
+the gain trim and the 20 MHz step", found the faults below in commit 5e93948 and its clean-clone CI
+run. The rows keep that review's numbers. Its findings 27 to 35 concern the reference bank's
+layout, the gain trim and the 20 MHz step, and are answered with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 22 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 23
+     - A verdict depended on the machine's load.
+     - The array bench at ss_cold ran past its 30-minute time-out with every .dc point in gmin
+       stepping, so unit_array.toml ended SIGNOFF FAIL on a commit that had passed at landing.
+     - Every .dc deck holds one event-driven instance, so each point starts by Newton from the
+       point before. Each .dc bench prints its points in gmin stepping, held at 4 by rows of the
+       project's own, and every bench's minutes key is at least three times its CPU.
+     - static_gmin, static_gmin_mismatch, ramp_gmin, model_gmin, trim_drift_gmin and array_gmin,
+       at most 3, in the CI run of commit d83b2b1. trim_gmin reached 11 there and is on the pending
+       list (the note "Trim sweep: gmin stepping at the trim pins' steps"); the note "Static code
+       sweep: gmin stepping at every code".
+   * - 24
+     - The static rows read a staircase that had not settled.
+     - The staircase's DNL of 0.0087 LSB sat at code 127, where its second half started from a
+       fresh operating point, and its INL (0.0182 LSB) carried vbp_array's slow tail.
+     - Static levels from one .dc of the whole circuit over its 256 codes at every corner and
+       sample. The trim trials, the model's transistor sweep and the ramp's settled levels are DC
+       solutions too.
+     - inl, dnl, span and their mismatch rows in the CI run of commit d83b2b1; the staircase beside the .dc and the
+       .dc against .op in the note on the static sweep.
+   * - 25
+     - CI took 2.5 times the specification's aim, and its longest runs started last.
+     - About 520 CPU-minutes, 72 to 87 minutes on 8 cores against an aim of 30.
+     - The locked rows reordered so that the ramp and the model start first, the static, trim
+       and array sweeps as converging .dc solutions, and a digital clock for the ramp.
+     - The bench table of the README and the CPU total that .ci/run prints, from the CI run of
+       commit d83b2b1: 38.3 minutes and 177.4 CPU-minutes. The ci_time row of the pending list
+       holds the aim while it is not met.
+   * - 26
+     - miller_amp's tail ran in triode at ss_cold.
+     - The standard-Vt 24/3 pair left 29 mV across the tail against 0.20 V of saturation
+       voltage, and the vtoi bench read -162.8 mV of margin there.
+     - A low-Vt 40/4 pair, with Cc at 9.8 pF and about 31 kohm of nulling resistance to keep
+       the crossover and the gain margin.
+     - vtoi_tail_margin (at least 100 mV at every corner), vtoi_stability, span and
+       span_mismatch in the CI run of commit d83b2b1; the note "miller_amp's tail at ss_cold".

@@ -3,11 +3,10 @@
 
     plot_datasheet.py linearity SPEC_FOLDER OUTPUT.png
     plot_datasheet.py noise SPEC_FOLDER OUTPUT.png
-    plot_datasheet.py trim SWEEP_FOLDER OUTPUT.png
+    plot_datasheet.py trim SPEC_FOLDER OUTPUT.png
     plot_datasheet.py yield SPEC_FOLDER OUTPUT.png
 
-SPEC_FOLDER is build/signoff/loud/spec of a run; SWEEP_FOLDER holds one
-folder a corner written by scripts/trim_sweep.py.
+SPEC_FOLDER is build/signoff/loud/spec of a run.
 """
 
 import sys
@@ -22,6 +21,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from loud import CODES, LSB, START_TARGET  # noqa: E402
+from loud.bench_trim import TRIM_TEMP  # noqa: E402
 from loud.linearity import endpoint_fit  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -62,11 +62,14 @@ def noise(spec, output):
     save(figure, output)
 
 
-def trim(sweeps, output):
+def trim(spec, output):
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner in CORNERS:
-        table = read_table(sweeps / corner / "trim_sweep.txt", 2)
-        axis.plot(table[:, 0], table[:, 1] * 1e3, ".-", lw=0.8, ms=4, color=COLOURS[corner], label=corner)
+        table = read_table(spec / "trim" / f"{corner}_temp_{TRIM_TEMP}_sample_1" / "trim_levels.txt", 3)
+        search = table[table[:, 0] == TRIM_TEMP]
+        if not np.array_equal(search[:, 1], np.arange(32)):
+            raise ValueError(f"{corner}: the trim levels at {TRIM_TEMP} C are not codes 0 to 31")
+        axis.plot(search[:, 1], search[:, 2] * 1e3, ".-", lw=0.8, ms=4, color=COLOURS[corner], label=corner)
     codes = np.arange(32)
     axis.plot(codes, (112 + codes) * 0.6 / 255 * 1e3, lw=0.6, ls="--", color="grey", label="(112 + t) Vref / 255")
     axis.axhspan((START_TARGET - LSB) * 1e3, (START_TARGET + LSB) * 1e3, color="tab:orange", alpha=0.2,

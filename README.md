@@ -23,50 +23,64 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit a5dcc03 with an empty HOME, 2026-12-24 from 06:03 to 07:21 UTC (78.0 minutes on 8 cores, call it the CI run). Both configurations ended SIGNOFF PASS.
+The figures below come from `.ci/run` on a clean clone of commit d83b2b1 with an empty HOME, from 23:26 UTC on 2026-12-24 to 00:05 UTC on 2026-12-25 (38.3 minutes on 8 cores and 177.4 CPU-minutes, call it the CI run). signoff/unit_array.toml ended SIGNOFF PASS. signoff/loud.toml ended SIGNOFF OPEN, because the project's own row trim_gmin is not met and stands on the pending list; every row of the specification was met.
 
-Every whole-circuit figure is on the extracted array (capacitance only) with the other blocks as schematics with estimated wire loads outside the array; signoff labels such a mixed netlist "schematic". The array's rows are on its extraction with resistance. Where a row has mismatch samples, the tt column gives the worst of its samples at tt.
+Every whole-circuit figure is on the extracted array (capacitance only) with the other blocks as schematics with estimated wire loads outside the array; signoff labels such a mixed netlist "schematic". The array's rows are on its extraction with resistance. Where a row has mismatch samples, the tt column gives the worst of its samples at tt. The static rows (inl, dnl, span and their mismatch rows) read one .dc sweep of the whole circuit over its 256 codes.
 
 | Row | Limit | tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
-| inl | at most 0.5 LSB | 0.0182 | 0.0244, ss_cold | extracted array | met |
-| inl_mismatch | at most 0.5 LSB | 0.165 | 0.165, tt sample 3 | extracted array | met |
-| dnl | at most 0.25 LSB | 0.0087 | 0.0098, ss_cold | extracted array | met |
-| dnl_mismatch | at most 0.25 LSB | 0.0223 | 0.0223, tt sample 6 | extracted array | met |
-| span | 582 to 618 mV | 599.75 | 599.48, ss_cold | extracted array | met |
-| span_mismatch (the project's own) | 582 to 618 mV | 597.5 to 601.0 | 597.46, tt sample 3 | extracted array | met |
-| settling | at most 0.5 LSB | 0.0338 | 0.0540, ss_cold | extracted array | met |
-| ramp_typical | at most 0.5 LSB | 0.0070 | 0.0070, tt | extracted array | met |
-| ramp_corners | at most 0.5 LSB | 0.0070 | 0.0223, ss_cold | extracted array | met |
-| power | at most 2.2 mW | 1.621 | 1.621, tt only | extracted array | met |
-| start_trimmed | at most 1 LSB | 0.380 | 0.430, ss_cold sample 2 | extracted array | met |
-| start_drift (stretch) | at most 2 LSB | 0.074 | 0.100, ss_cold sample 3 | extracted array | met |
+| inl | at most 0.5 LSB | 0.0075 | 0.0103, ss_cold | extracted array | met |
+| inl_mismatch | at most 0.5 LSB | 0.148 | 0.148, tt sample 1 | extracted array | met |
+| dnl | at most 0.25 LSB | 0.00016 | 0.00026, ss_cold | extracted array | met |
+| dnl_mismatch | at most 0.25 LSB | 0.0240 | 0.0240, tt sample 5 | extracted array | met |
+| span | 582 to 618 mV | 599.67 | 599.57, ff_hot | extracted array | met |
+| span_mismatch (the project's own) | 582 to 618 mV | 597.15 to 601.66 | 597.15, tt sample 1 | extracted array | met |
+| settling | at most 0.5 LSB | 0.0338 | 0.0509, ss_cold | extracted array | met |
+| ramp_typical | at most 0.5 LSB | 0.0080 | 0.0080, tt | extracted array | met |
+| ramp_corners | at most 0.5 LSB | 0.0080 | 0.0233, ss_cold | extracted array | met |
+| power | at most 2.2 mW | 1.623 | 1.623, tt only | extracted array | met |
+| start_trimmed | at most 1 LSB | 0.267 | 0.304, ff_hot sample 4 | extracted array | met |
+| start_drift (stretch) | at most 2 LSB | 0.032 | 0.042, ff_hot sample 2 | extracted array | met |
 | noise (.noise estimate) | at most 0.47 mV | 0.123 | 0.133, ff_hot | extracted array | met |
-| vtoi_stability | at least 45 deg | 66.4 | 60.6, ff_hot | extracted array | met |
+| vtoi_stability | at least 45 deg | 76.8 | 72.2, ss_cold | extracted array | met |
 | buffer_stability | at least 45 deg | 62.7 | 59.8, ff_hot | extracted array | met |
-| startup | at most 1 % | 0.032 | 0.072, ss_cold | extracted array | met |
-| model_agreement | at most 0.2 LSB | 0.0102 | tt only | model against the extracted array | met |
+| startup | at most 1 % | 0.046 | 0.065, ff_hot | extracted array | met |
+| model_agreement | at most 0.2 LSB | 0.00008 | tt only | model against the extracted array | met |
 | model_yield (stretch) | at least 99 % | 100 | tt only | model | met |
 | logic_bench | 0 failures | 0 | no corner | RTL | met |
 | logic_reset | 0 unknowns | 0 | no corner | RTL and routed netlist | met |
 | flow_violations | 0 | 0 | slow and fast Liberty | routed logic | met |
 | flow_setup_slack | at least 0 ns | 8.31 | 8.31, slow Liberty | routed logic | met |
 | flow_hold_slack | at least 0 ns | 0.093 | 0.093, fast Liberty | routed logic | met |
+| vtoi_tail_margin (the project's own) | at least 100 mV | 439.8 | 266.2, ss_cold | extracted array | met |
 | array_inl | at most 0.5 LSB | 0.0120 | 0.0146, ss_cold | array with resistance | met |
 | array_gradient_x (the project's own) | at most 0.1 LSB | 0.0073 | corner-free | array with resistance | met |
 | array_gradient_y (the project's own) | at most 0.1 LSB | 0.0054 | corner-free | array with resistance | met |
 | array_coupling (the project's own) | at most 2.5 fF | 1.54 | corner-free | array with resistance | met |
 
+Each .dc bench prints gmin_points, the points of its sweep that fell into gmin stepping, and rows of the project's own hold it at 4. In the CI run they were:
+
+| Row | Sweep | tt | Worst, where | Status |
+|---|---|---|---|---|
+| static_gmin, static_gmin_mismatch | 256 codes | 2 | 2 at tt, ff_hot and every sample | met |
+| ramp_gmin | 256 codes | 2 | 2, tt and ff_hot | met |
+| model_gmin | 256 codes | 2 | tt only | met |
+| trim_gmin | 32 trim codes at code 0 | 3 to 7 | 11, ss_cold sample 3; 8 of 15 runs above 4 | not met, pending |
+| trim_drift_gmin | 0 C to 85 C in 18 points | 2 | 2 in every run | met |
+| array_gmin | 33 codes | 3 | 3, tt | met |
+
+The operating point always needs gmin stepping, and so does the point after it, because ngspice's sweep has not yet written its newest state vector there (the note "Static code sweep: gmin stepping at every code"). The trim sweep's other points fall where a trim pin moves while ramp_buffer sits at the bottom of its range; with an ideal buffer, or at code 128, the same sweep needs only the first points (the note "Trim sweep: gmin stepping at the trim pins' steps").
+
 The array's DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 3,200 devices and 266 ports. The four planted faults were caught in the CI run:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| miller_cap_wrong_node | miller_amp's compensation on the mirror's diode node | vtoi_stability, -137 deg at tt |
+| miller_cap_wrong_node | miller_amp's compensation on the mirror's diode node | vtoi_stability, -132.9 deg at tt |
 | site_rows_in_order | the ramp rows of the array filled in row order | array_gradient_y, 0.318 LSB |
-| miller_input_well_on_vdd | the well of one miller_amp input device on vdd; it moves the model's loop offset from -0.19 mV to +26.5 mV | startup, 1.36 % to 9.73 % |
+| miller_input_well_on_vdd | the well of one miller_amp input device on vdd; it moves the model's loop offset from -0.275 mV to +122.2 mV, after which the model bench stops with levels beyond its curve's 1.0 V (`signoff sim signoff/loud.toml model --corner tt` on a copy of commit d83b2b1 with the patch applied, outside CI) | startup, 14.7 % to 27.3 % against 0.046 % to 0.065 % |
 | hold_one_clock_short | the hold after run falls one clock short | logic_bench, 10,171 failures |
 
-The power at tt is 1.479 mW of analog supply over the full ramp and 0.142 mW for the logic. The logic's figure is OpenSTA's report_power on the synthesised netlist with the kit's typical Liberty and the switching activity of an RTL run through the ramp bench's own sequence, without clock tree or wires. The flow bench gives 0.226 mW for the routed logic with its clock tree and extracted wires and the same activity. With that figure the total would be 1.705 mW, 0.084 mW more and still 0.50 mW inside the limit; the power row keeps the synthesis figure because benches share no results. The retrace settles within half an LSB of the start in 181 ns at tt and 220 ns at ss_cold, inside the four-clock hold of 400 ns. Settling is judged as the worst error from 60 ns after each edge to the next edge, over the whole first ramp and 20 steps of a second one. Noise is a .noise estimate of the circuit held at code 128, because ngspice has no periodic noise analysis. The buffer's NMOS tail was cut to a quarter in commit a5dcc03, so the buffer's offset now moves by at most 0.220 mV over the range in the eight samples (0.550 mV before), within the 0.10 LSB that the INL budget gives it (the note "ramp_buffer offset change across the range").
+The power at tt is 1.481 mW of analog supply over the full ramp and 0.142 mW for the logic. The logic's figure is OpenSTA's report_power on the synthesised netlist with the kit's typical Liberty and the switching activity of an RTL run through the ramp bench's own sequence, without clock tree or wires. The flow bench gives 0.226 mW for the routed logic with its clock tree and extracted wires and the same activity. With that figure the total would be 1.707 mW, 0.084 mW more and still 0.49 mW inside the limit; the power row keeps the synthesis figure because benches share no results. The retrace settles within half an LSB of the start in 180 ns at tt, 175 ns at ff_hot and 219 ns at ss_cold, inside the four-clock hold of 400 ns. Settling is judged as the worst error from 60 ns after each edge to the next edge, over the whole first ramp and 20 steps of a second one. Noise is a .noise estimate of the circuit held at code 128, because ngspice has no periodic noise analysis. The buffer's offset moves by at most 0.191 mV over the range in the eight static samples of the CI run, within the 0.10 LSB that the INL budget gives it (the note "ramp_buffer offset change across the range").
 
 ![far end of the ramp at tt](doc/plots/ramp_far_end.png)
 
@@ -90,7 +104,7 @@ because 15 * 17 = 255. The span is Vref to first order, whatever the sheet resis
 
 ## Operation
 
-While run is low the logic holds code 0 and the output rests at the start level. With run high each rising clk edge advances the count by one and exactly one more ramp unit turns on. The count stops at 255. When run falls, code 0 is loaded on the next edge and the output retraces to the start. The logic then holds code 0 for four clocks whatever run does, because the retrace takes 164 ns to 220 ns (ff_hot to ss_cold, in the CI run). rst_n clears the logic asynchronously and is released through a two-stage synchroniser, after which the same hold applies.
+While run is low the logic holds code 0 and the output rests at the start level. With run high each rising clk edge advances the count by one and exactly one more ramp unit turns on. The count stops at 255. When run falls, code 0 is loaded on the next edge and the output retraces to the start. The logic then holds code 0 for four clocks whatever run does, because the retrace takes 175 ns to 219 ns (ff_hot to ss_cold, in the CI run). rst_n clears the logic asynchronously and is released through a two-stage synchroniser, after which the same hold applies.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -135,22 +149,34 @@ Both install the Python packages of requirements.txt, build the logic from sourc
 
 ## Benches
 
-Every row of the specification has its bench in signoff/loud.toml. Every analog bench there runs the whole circuit: loud_ramp with its column load, vref through 100 ohm, the code and trim pins through a real source impedance, and the extracted array. The logic, reset and flow benches run the logic alone, and signoff/unit_array.toml holds the array's own benches. The CPU of one run in the CI run, from the benches' own cpu_minutes where they print it, is:
+Every row of the specification has its bench in signoff/loud.toml. Every analog bench there runs the whole circuit: loud_ramp with its column load, vref through 100 ohm, the code and trim pins through a real source impedance, and the extracted array. The logic, reset and flow benches run the logic alone, and signoff/unit_array.toml holds the array's own benches.
 
-| Bench | Simulations a run | CPU a run (min) | Runs in CI |
-|---|---|---|---|
-| ramp | 3, two at a time: the ramp beside two staircases | 50.1 / 48.5 / 46.5 at tt / ss_cold / ff_hot | 3 |
-| static | 2, side by side | 21.1 / 19.3 / 18.5 at tt / ss_cold / ff_hot, 20.3 to 21.6 for the samples | 11 |
-| model | 9, four at a time: four staircases of 64 codes, the block decks and the whole circuit's .noise, then three noise decks | 24.8 (19.4 of them the staircases), 7.3 minutes of wall time | 1 |
-| trim | 1, in pipe mode | 2.0 to 2.9, from its own log of ngspice's CPU | 15 |
-| stab_buffer, stab_vtoi, noise, startup | 1 | not printed; 1.0 to 2.8 minutes of wall time each, from the times of each run's deck and log | 3 each |
-| flow | the kit's OpenROAD flow on two threads, then OpenSTA | 3.3, 2.3 minutes of wall time | 1 |
-| reset | the same flow, then Icarus | 3.2 | 1 |
-| logic | Icarus | seconds | 1 |
-| array_map | none, reads the netlist | seconds | 1 |
-| array | 1 | 7.5 / 13.6 / 2.0 at tt / ss_cold / ff_hot | 3 |
+Static levels are DC solutions. The static bench is one .dc sweep of a code source over the 256 codes, the ramp bench takes the settled level of each code from the same sweep, the model bench compares its model with such a sweep, the trim bench solves every trial as a point of a .dc sweep of the trim register, and the array bench sweeps its 33 codes. The kit runs in ngspice's HSPICE-compatible mode, in which a .dc sweep solves every point afresh; each of these decks therefore holds one adc_bridge that nothing reads, which makes every point start by Newton from the point before, and sets maxord to 1. The .dc levels agree with a separate `.op` at codes 0, 127, 128 and 255 to the printed digit (the note "Static code sweep: gmin stepping at every code").
 
-The CI run took 78.0 minutes of wall time on 8 cores, over the 60 minutes aimed at; the whole circuit's spec check took 4256 s and its faults 399 s, and the array's configuration ran beside it and ended first. Each whole-circuit simulation on the drawn array holds about 1.8 GB once the ring's 688 shorted dummies are left out, so signoff runs the whole circuit with five jobs and the array's configuration beside it with one (the note "CPU of the whole circuit on the drawn array"). signoff takes the benches in the order of the rows that they serve, so the static bench's eleven runs go first and the ramp's three start about 29 minutes in; each ramp's transient then takes about 32 minutes of wall time beside the other runs, and the model, the logic's benches and the faults follow. The benches need about 470 CPU-minutes for the whole circuit and about 50 more for the array, which is 65 minutes on 8 cores even when every core is busy, so CI cannot meet 60 minutes without cutting the CPU of each whole-circuit time point (the same note records what was tried). The ramp runs as one transient from reset through the retrace, the hold and 20 steps of a second ramp, beside the two staircases that give the settled levels. Four segments with the count preset were used before; on the drawn array they misjudged settling by up to 0.04 LSB, because vbp_array carries a slow memory of the ramp, and they saved no CPU (the note "Ramp bench: CPU time and segments"). The array bench's sweep falls back to gmin stepping at nearly every point, which sets its CPU at ss_cold (the note "Array bench").
+The ramp is one transient from reset through the retrace, the hold and 20 steps of a second ramp, with the logic in Icarus through d_cosim. Its clock is an XSPICE d_osc that feeds the logic directly, with no analog clock node, so the transient takes about 50 time points a clock (the note "Ramp bench: a digital clock"). Every bench is bounded by counts of points and iterations, and its minutes key is at least three times its CPU in the CI run.
+
+Runs and times of every bench in the CI run, from `python3 scripts/bench_times.py` on its two spec folders. CPU is the cpu_minutes that a command bench prints for its simulations; the deck benches print none, so their column shows a dash. Wall time runs from the first to the last file that a run wrote, beside the other runs.
+
+| Bench | Runs | CPU-minutes, printed | Wall minutes, all runs | Longest run, wall minutes |
+|---|---|---|---|---|
+| loud flow | 1 | 3.6 | 2.7 | 2.7 |
+| loud logic | 1 | - | 0.0 | 0.0 |
+| loud model | 1 | 3.8 | 2.5 | 2.5 |
+| loud noise | 3 | - | 14.6 | 5.2 |
+| loud ramp | 3 | 59.1 | 56.3 | 19.6 |
+| loud reset | 1 | - | 2.7 | 2.7 |
+| loud stab_buffer | 3 | - | 7.2 | 2.4 |
+| loud stab_vtoi | 3 | - | 7.8 | 2.7 |
+| loud startup | 3 | - | 4.1 | 1.4 |
+| loud static | 11 | 13.6 | 13.9 | 1.6 |
+| loud trim | 15 | 34.3 | 35.0 | 3.7 |
+| loud vtoi | 3 | - | 0.9 | 0.4 |
+| unit_array array | 3 | 3.8 | 7.1 | 3.2 |
+| unit_array array_map | 1 | - | 0.6 | 0.6 |
+
+The command benches printed 118.2 CPU-minutes in all.
+
+`.ci/run` prints the CPU of `make test` and of every process that it ran at its end (scripts/cpu_total.py): 177.4 CPU-minutes in 38.3 minutes of wall time in the CI run. The whole circuit's spec check took 1868 s and its faults 416 s; the array's configuration ran beside it with one job and ended first. Each whole-circuit simulation holds about 1.8 GB, so signoff runs the whole circuit with five jobs. The ramp and the model start first, in the order of the locked rows, and the ramp's three runs (about 19 minutes of wall time each) set the length of the spec check. The CPU total is over the 150 CPU-minutes that "LOUD architecture" (Simulation cost) sets before the gain trim and the 20 MHz step, and the wall time over the specification's aim of 30 minutes; both stand in the ci_time row of the pending list. The trim sweep's points in gmin stepping are its main cost: a trim run that needed 11 took 3.66 CPU-minutes, one that needed 3 took 1.17.
 
 ## Layout of the repository
 

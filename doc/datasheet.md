@@ -46,22 +46,22 @@ Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), 
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| INL, static sweep at the far end | at most 0.5 LSB | 0.024 LSB | ss_cold | extracted array |
-| INL under mismatch | at most 0.5 LSB | 0.165 LSB | tt, sample 3 | extracted array |
-| DNL | at most 0.25 LSB | 0.0098 LSB | ss_cold | extracted array |
-| DNL under mismatch | at most 0.25 LSB | 0.022 LSB | tt, sample 6 | extracted array |
-| span before trim | 582 mV to 618 mV | 599.48 mV | ss_cold (599.85 mV at ff_hot) | extracted array |
-| span before trim under mismatch | 582 mV to 618 mV | 597.46 mV to 600.98 mV | tt, samples 3 and 2 | extracted array |
-| settling at the far end, 60 ns after the edge | at most 0.5 LSB | 0.054 LSB | ss_cold | extracted array |
-| step size against the mean step, whole ramp | at most 0.5 LSB | 0.022 LSB | ss_cold (0.0070 LSB at tt) | extracted array |
-| total power over a full ramp, 1.8 V, 27 C | at most 2.2 mW | 1.621 mW | tt | extracted array, logic from synthesis |
-| start after trim at 27 C | within 1 LSB of 300 mV | 0.430 LSB | ss_cold, sample 2 | extracted array |
-| start drift after trim, 0 C to 85 C (stretch) | at most 2 LSB | 0.100 LSB | ss_cold, sample 3 | extracted array |
+| INL, static sweep at the far end | at most 0.5 LSB | 0.010 LSB | ss_cold | extracted array |
+| INL under mismatch | at most 0.5 LSB | 0.148 LSB | tt, sample 1 | extracted array |
+| DNL | at most 0.25 LSB | 0.00026 LSB | ss_cold | extracted array |
+| DNL under mismatch | at most 0.25 LSB | 0.024 LSB | tt, sample 5 | extracted array |
+| span before trim | 582 mV to 618 mV | 599.57 mV | ff_hot (599.67 mV at tt) | extracted array |
+| span before trim under mismatch | 582 mV to 618 mV | 597.15 mV to 601.66 mV | tt, samples 1 and 3 | extracted array |
+| settling at the far end, 60 ns after the edge | at most 0.5 LSB | 0.051 LSB | ss_cold | extracted array |
+| step size against the mean step, whole ramp | at most 0.5 LSB | 0.023 LSB | ss_cold (0.0080 LSB at tt) | extracted array |
+| total power over a full ramp, 1.8 V, 27 C | at most 2.2 mW | 1.623 mW | tt | extracted array, logic from synthesis |
+| start after trim at 27 C | within 1 LSB of 300 mV | 0.304 LSB | ff_hot, sample 4 | extracted array |
+| start drift after trim, 0 C to 85 C (stretch) | at most 2 LSB | 0.042 LSB | ff_hot, sample 2 | extracted array |
 | output noise at code 128, 1 kHz to 1 GHz | at most 0.47 mV rms | 0.133 mV | ff_hot | extracted array, .noise estimate |
-| phase margin of the V-to-I loop | at least 45 deg | 60.6 deg | ff_hot | extracted array |
+| phase margin of the V-to-I loop | at least 45 deg | 72.2 deg | ss_cold | extracted array |
 | phase margin of the buffer with the column ladder | at least 45 deg | 59.8 deg | ff_hot | extracted array |
-| V-to-I loop error after a supply ramp with late vref | at most 1 % | 0.072 % | ss_cold | extracted array |
-| model INL against transistor INL, every code | at most 0.2 LSB | 0.010 LSB | tt | model and extracted array |
+| V-to-I loop error after a supply ramp with late vref | at most 1 % | 0.065 % | ff_hot | extracted array |
+| model INL against transistor INL, every code | at most 0.2 LSB | 0.00008 LSB | tt | model and extracted array |
 | model instances within 0.5 LSB INL, of 1000 (stretch) | at least 99 % | 100 % | tt | model |
 | failures of the logic's self-checking bench | 0 | 0 | | RTL |
 | unknown outputs after reset | 0 | 0 | | RTL and routed netlist |
@@ -70,7 +70,7 @@ Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), 
 | hold slack, 5 % derate | at least 0 ns | 0.093 ns | fast Liberty | routed logic |
 | INL of the drawn array alone into its load | at most 0.5 LSB | 0.015 LSB | ss_cold | array extracted with resistance |
 
-The total power is 1.479 mW of analog supply and 0.142 mW of logic, the latter from OpenSTA on the synthesised netlist with the ramp's switching activity. The routed logic with its clock tree and wires draws 0.226 mW with the same activity, which would make the total 1.705 mW, still 0.50 mW inside the limit. The retrace settles within half an LSB of the start in 164 ns to 220 ns (ff_hot to ss_cold), inside the four-clock hold of 400 ns. The routed logic occupies 11,972 um2 of cells on a die of 160 um by 160 um, and the drawn array 342.0 um by 376.8 um.
+The total power is 1.481 mW of analog supply and 0.142 mW of logic, the latter from OpenSTA on the synthesised netlist with the ramp's switching activity. The routed logic with its clock tree and wires draws 0.226 mW with the same activity, which would make the total 1.707 mW, still 0.49 mW inside the limit. The retrace settles within half an LSB of the start in 175 ns to 219 ns (ff_hot to ss_cold), inside the four-clock hold of 400 ns. The routed logic occupies 11,972 um2 of cells on a die of 160 um by 160 um, and the drawn array 342.0 um by 376.8 um.
 
 Noise is an estimate from .noise of the circuit held at code 128, because ngspice has no periodic noise analysis.
 
@@ -78,7 +78,7 @@ Noise is an estimate from .noise of the circuit held at code 128, because ngspic
 
 ![INL and DNL against code](plots/inl_dnl.png)
 
-INL and DNL of the static sweep at the three corners, on the extracted array. The step at code 128 is where the bench's second staircase starts from its own operating point, about 0.01 LSB, and is a property of the bench.
+INL and DNL of the static .dc sweep at the three corners, on the extracted array.
 
 ![far end of the ramp](plots/ramp_far_end.png)
 
@@ -102,6 +102,6 @@ The drawn current-source array, 342.0 um by 376.8 um.
 
 ## Sources of the figures
 
-The whole-circuit rows, the model's rows, the logic's rows and the curves of INL and DNL, the ramp, the noise density and the model come from one run of `.ci/run` on a clean clone of commit a5dcc03 with an empty HOME (2026-12-24, from 06:03 UTC), called the CI run below. The drawn array's own row comes from the same run's array configuration. The start against trim code was read by scripts/trim_sweep.py on the decks of the CI run's trim bench for mismatch sample 1 at each corner, outside CI. `make plots` redraws every curve from such a run, and the layout plot is drawn by scripts/plot_layout.py from the built GDS.
+The whole-circuit rows, the model's rows, the logic's rows and every curve but the layout come from one run of `.ci/run` on a clean clone of commit d83b2b1 with an empty HOME (from 23:26 UTC on 2026-12-24), called the CI run below. The drawn array's own row comes from the same run's array configuration. The start against trim code is the trim bench's own sweep of the 32 codes at 27 C for mismatch sample 1 at each corner. Static levels, trim trials and the model's comparison are .dc solutions of the whole circuit. `make plots` redraws every curve from such a run, and the layout plot is drawn by scripts/plot_layout.py from the built GDS.
 
 Every figure of the whole circuit is on transistors with the drawn array extracted (capacitance only) and the other analog blocks as schematics with estimated wire loads. The model's figures come from parameters that its bench extracts from block simulations at the corner, and its INL is compared with the bench's own static sweep of the whole circuit. The logic's figures come from Icarus on the RTL and on the netlist routed by the kit's OpenROAD flow, and from OpenSTA on that netlist with its extracted parasitics.

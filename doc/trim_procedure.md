@@ -47,16 +47,16 @@ Before trim the start lies within about 8 LSB of 300 mV, well inside the trim's 
 
 ## Results on the whole circuit
 
-The trim bench runs this search on the whole circuit with the extracted array at tt, ss_cold and ff_hot, five mismatch samples each, at 27 C, and then reads the trimmed start at 0 C and 85 C. The figures below are from the trim bench's fifteen runs in the CI run of commit a5dcc03 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24 from 06:03 UTC). The bench waits 200 ns after each trim change and extends the wait until the level moves by less than 1 uV in 50 ns. In every run the search measured five codes at 27 C.
+The trim bench runs this search on the whole circuit with the extracted array at tt, ss_cold and ff_hot, five mismatch samples each, at 27 C, and then reads the trimmed start from 0 C to 85 C in steps of 5 C. Every trial is a DC solution at code 0: one .dc sweep of the trim register over its 32 codes gives the start at each code, and the search reads its trials from that sweep. The figures below are from the trim bench's fifteen runs in the CI run of commit d83b2b1 (`.ci/run` on a clean clone with an empty HOME, from 23:26 UTC on 2026-12-24). In every run the search measured five codes.
 
 | Corner | Start before trim (mV) | Stored code | Error after trim (LSB) | Drift from 0 C to 85 C (LSB) |
 |---|---|---|---|---|
-| tt | 298.37 to 301.90 | 15 to 17 | 0.17 to 0.38 | 0.007 to 0.074 |
-| ss_cold | 298.23 to 301.84 | 15 to 17 | 0.19 to 0.43 | 0.035 to 0.100 |
-| ff_hot | 298.52 to 301.94 | 15 to 17 | 0.16 to 0.38 | 0.021 to 0.087 |
+| tt | 298.13 to 303.98 | 14 to 17 | 0.17 to 0.27 | 0.008 to 0.032 |
+| ss_cold | 298.02 to 304.06 | 14 to 17 | 0.17 to 0.23 | 0.010 to 0.033 |
+| ff_hot | 298.23 to 303.90 | 14 to 17 | 0.14 to 0.30 | 0.012 to 0.042 |
 
-The worst error after trim is 0.43 LSB against the specification's 1 LSB, at ss_cold mismatch sample 2. It is set by the trim's own step of one LSB, so the nearer of two codes is always within about half an LSB.
+The worst error after trim is 0.30 LSB against the specification's 1 LSB, at ff_hot mismatch sample 4. It is set by the trim's own step of one LSB, so the nearer of two codes is always within about half an LSB. The bench's trials are DC solutions and need no wait; the waits above are for a tester, where vbp_array must settle.
 
 ![start against trim code](plots/start_trim.png)
 
-The curve of start against trim code comes from scripts/trim_sweep.py, which reads every code from 0 to 31 at 27 C on the deck of the trim bench's run for mismatch sample 1 at each corner in that CI run, outside CI (`make plots`).
+The curve of start against trim code is the trim bench's own sweep of the 32 codes at 27 C for mismatch sample 1 at each corner in that CI run (`make plots`).
