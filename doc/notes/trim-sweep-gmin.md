@@ -6,7 +6,7 @@ The trim bench takes every trial of the start trim from one .dc sweep of the tri
 
 ## Cause
 
-Two of the points at the start of every sweep come from the integration order (the note "Static code sweep: gmin stepping at every code"). The others fall at steps where a trim pin moves, and they come from ramp_buffer near the bottom of its range. Batch decks of the search sweep at tt, run on copies of the bench's deck, showed:
+Two of the points at the start of every sweep come from the integration order (the note "Static code sweep: gmin stepping at every code"). The others fall at steps where a trim pin moves, and they come from ramp_buffer near the bottom of its range. Batch decks of the search sweep, at tt unless named and run on copies of the bench's deck with the default maxord, showed:
 
 | Deck | Points in gmin stepping | Iterations |
 |---|---|---|
@@ -14,8 +14,10 @@ Two of the points at the start of every sweep come from the integration order (t
 | ramp units 0 to 127 on (code 128) | 3 | 4,101 |
 | code 0, ramp_buffer replaced by an ideal unity-gain source | 3 | 2,240 |
 | code 0, ramp_buffer without its NMOS pair and tail | 8 | 9,070 |
+| ss_cold, as the bench | 11 | 13,668 |
+| ss_cold, ramp_buffer without its gain boost (gatea and gateb held at 0.75 V) | 11 | 9,602 |
 
-So the trim units converge from step to step where the buffer sits higher in its range, and the NMOS pair is not what fails. At code 0 the buffer's output holds 0.3 V, so its NMOS cascodes and folding sinks run with little drain voltage under the gain-boost loop. Which device fails its Newton try was not isolated. With maxord = 1 and each code held for three points the moves into steps 8, 16 and 28 still failed, so the prediction from the point before is not the cause either.
+So the trim units converge from step to step where the buffer sits higher in its range, and neither the NMOS pair nor the gain boost is what fails. At code 0 at tt the buffer's output holds 0.301 V and its fold nodes 0.137 V, so the output cascode xcnb has 0.164 V across it and the folding sinks 0.137 V. Which device fails its Newton try was not isolated. With maxord = 1 and each code held for three points the moves into steps 8, 16 and 28 still failed, so the prediction from the point before is not the cause either.
 
 ## Attempts
 
