@@ -14,10 +14,12 @@ Two of the points at the start of every sweep come from the integration order (t
 | ramp units 0 to 127 on (code 128) | 3 | 4,101 |
 | code 0, ramp_buffer replaced by an ideal unity-gain source | 3 | 2,240 |
 | code 0, ramp_buffer without its NMOS pair and tail | 8 | 9,070 |
+| code 0, ramp_buffer's pref and vcp held by ideal sources at their operating point | 8 | 8,980 |
 | ss_cold, as the bench | 11 | 13,668 |
 | ss_cold, ramp_buffer without its gain boost (gatea and gateb held at 0.75 V) | 11 | 9,602 |
+| ss_cold, ramp_buffer without its clamps | 11 | 13,130 |
 
-So the trim units converge from step to step where the buffer sits higher in its range, and neither the NMOS pair nor the gain boost is what fails. At code 0 at tt the buffer's output holds 0.301 V and its fold nodes 0.137 V, so the output cascode xcnb has 0.164 V across it and the folding sinks 0.137 V. Which device fails its Newton try was not isolated. With maxord = 1 and each code held for three points the moves into steps 8, 16 and 28 still failed, so the prediction from the point before is not the cause either.
+So the trim units converge from step to step where the buffer sits higher in its range, and neither the NMOS pair, the gain boost, the clamps nor the buffer's bias lines is what fails. At code 0 at tt the buffer's output holds 0.301 V and its fold nodes 0.137 V, so the output cascode xcnb has 0.164 V across it and the folding sinks 0.137 V. Which device fails its Newton try was not isolated. With maxord = 1 and each code held for three points the moves into steps 8, 16 and 28 still failed, so the prediction from the point before is not the cause either.
 
 ## Attempts
 
