@@ -15,11 +15,15 @@ Two of the points at the start of every sweep come from the integration order (t
 | code 0, ramp_buffer replaced by an ideal unity-gain source | 3 | 2,240 |
 | code 0, ramp_buffer without its NMOS pair and tail | 8 | 9,070 |
 | code 0, ramp_buffer's pref and vcp held by ideal sources at their operating point | 8 | 8,980 |
+| code 0, ramp_buffer's PMOS cascodes xcpa and xcpb shorted | 8 | 8,061 |
+| code 0, ramp_buffer's NMOS cascodes xcna and xcnb and their gain boost removed, the fold nodes on mirror and out | 3 | 2,286 |
+| code 0, the fold nodes lowered from 0.137 V to 0.101 V (xnfoot 4.2 um wide) | 7, and 1 in a separate .op before it | 9,229 with that .op |
+| code 0, the fold nodes lowered to 0.081 V (xnfoot 5.6 um wide) | 5, and 1 in a separate .op before it | 6,906 with that .op |
 | ss_cold, as the bench | 11 | 13,668 |
 | ss_cold, ramp_buffer without its gain boost (gatea and gateb held at 0.75 V) | 11 | 9,602 |
 | ss_cold, ramp_buffer without its clamps | 11 | 13,130 |
 
-So the trim units converge from step to step where the buffer sits higher in its range, and neither the NMOS pair, the gain boost, the clamps nor the buffer's bias lines is what fails. At code 0 at tt the buffer's output holds 0.301 V and its fold nodes 0.137 V, so the output cascode xcnb has 0.164 V across it and the folding sinks 0.137 V. Which device fails its Newton try was not isolated. With maxord = 1 and each code held for three points the moves into steps 8, 16 and 28 still failed, so the prediction from the point before is not the cause either.
+So the trim units converge from step to step where the buffer sits higher in its range, and the failures follow the gain-boosted NMOS cascodes: without them the sweep needs only the first points, and each step of the fold nodes away from the output removes points. At code 0 at tt the buffer's output holds 0.301 V and its fold nodes 0.137 V, so the output cascode xcnb has 0.164 V across it and the folding sinks 0.137 V, both near the edge of saturation by design (the note "ramp_buffer gain at the bottom of the range"). Lowering the fold nodes starves the sinks instead, so it is no fix. With maxord = 1 and each code held for three points the moves into steps 8, 16 and 28 still failed, so the prediction from the point before is not the cause either.
 
 ## Attempts
 
@@ -37,4 +41,4 @@ Each attempt ran the trim deck of the tt corner (header and extracted netlist of
 | maxord = 1, each code held for three points (batch) | 96 | 6 | 8,720 |
 | maxord = 1, each step a ramp of 10 points (bench at tt / ss_cold / ff_hot) | 311 + 18 | 4 / 18 / 18 in the search sweep | 9,101 / 24,613 / 20,652 |
 
-The bench keeps the Gray order with whole steps and maxord = 1 from the static sweep. `signoff sim signoff/loud.toml trim --corner tt --samples 0` on the work tree of 2026-12-24 gave 7 points in the search sweep, 2 in the drift sweep, 10,856 iterations and 2.16 CPU-minutes. The ramped steps met the row at tt only, so they were not kept. The row trim_gmin stays on the pending list with its figure until ramp_buffer's low end is reworked with its input stage (design review, finding 32).
+The bench keeps the Gray order with whole steps and maxord = 1 from the static sweep. `signoff sim signoff/loud.toml trim --corner tt --samples 0` on the work tree of 2026-12-24 gave 7 points in the search sweep, 2 in the drift sweep, 10,856 iterations and 2.16 CPU-minutes. The ramped steps met the row at tt only, so they were not kept. The row trim_gmin stays on the pending list with its figure until ramp_buffer's output stage is reworked for the bottom of its range, with its input stage (design review, finding 32).
