@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from loud import LSB
+from loud import LSB, gray_to_binary
 from loud.decks import (RAMP_UNITS, ROOT, active_netlist, code_sweep_deck, read_code_sweep, simulate_all, sweep_effort,
                         whole_circuit)
 from loud.logic_power import logic_power_mw
@@ -121,15 +121,6 @@ def ramp_deck(header, netlist, ramp):
         "",
     ]
     return "\n".join(lines)
-
-
-def gray_to_binary(gray):
-    binary = np.array(gray, dtype=int)
-    shift = binary >> 1
-    while np.any(shift):
-        binary ^= shift
-        shift >>= 1
-    return binary
 
 
 @dataclass

@@ -7,15 +7,14 @@ trimmed code gives the drift.
 """
 
 import os
-import re
 import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from loud import LSB, START_TARGET
-from loud.decks import KEEP_NEWTON, RAMP_UNITS, active_netlist, gmin_points, whole_circuit
+from loud import LSB, START_TARGET, gray_to_binary
+from loud.decks import KEEP_NEWTON, RAMP_UNITS, active_netlist, gmin_points, total_iterations, whole_circuit
 from loud.session import Session, SessionError
 from loud.trim import TRIM_BITS, drift, search
 from loud.waves import figure, read_vectors
@@ -40,18 +39,6 @@ def trim_register(code=TRIM_NOMINAL):
         lines.append(f"btrim{bit} trim_source{bit} 0 v = {{vdd}} * ({low} + {high} - 2 * {low} * {high})")
         lines.append(f"rtrim{bit} trim_source{bit} trim{bit} 1k")
     return lines
-
-
-def binary_to_gray(code):
-    return code ^ (code >> 1)
-
-
-def gray_to_binary(gray):
-    code = 0
-    while gray:
-        code ^= gray
-        gray >>= 1
-    return code
 
 
 def write_deck(folder, header, netlist):
@@ -120,11 +107,6 @@ class StartBench:
         return dict(zip(temps.tolist(), far.tolist()))
 
 
-def read_iterations(text):
-    """Newton iterations of each 'rusage totiter' report in a transcript."""
-    return [int(count) for count in re.findall(r"^Total iterations = (\d+)\s*$", text, flags=re.M)]
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], active_netlist(folder))
@@ -137,11 +119,9 @@ def main():
             table = bench.starts()
             code, trimmed, tried = search(lambda trial: table[trial], START_TARGET)
             starts = bench.drift_starts(code)
-            iterations = read_iterations("\n".join(session.run("rusage totiter")))
+            iterations = total_iterations("\n".join(session.run("rusage totiter")))
     except (SessionError, ValueError) as error:
         raise SystemExit(f"trim bench failed: {error}")
-    if len(iterations) != 1:
-        raise SystemExit(f"trim bench failed: {len(iterations)} reports of the iterations, expected one")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice used {cpu.ru_utime + cpu.ru_stime:.1f} s of CPU; the search tried codes {sorted(tried)}", file=sys.stderr)
 
@@ -160,7 +140,7 @@ def main():
     figure("start_85c_mv", 1e3 * starts[DRIFT_SWEEP[1]])
     figure("gmin_points", bench.gmin["search"])
     figure("drift_gmin_points", bench.gmin["drift"])
-    figure("dc_iterations", iterations[0])
+    figure("dc_iterations", iterations)
     figure("cpu_minutes", (cpu.ru_utime + cpu.ru_stime) / 60)
 
 

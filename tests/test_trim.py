@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from loud import LSB
-from loud.bench_trim import DRIFT_SWEEP, StartBench, binary_to_gray, gray_to_binary, trim_register, write_deck, write_spiceinit
+from loud import LSB, binary_to_gray, gray_to_binary
+from loud.bench_trim import DRIFT_SWEEP, StartBench, trim_register, write_deck, write_spiceinit
 from loud.session import Session, SessionError
 from loud.trim import drift, search
 
