@@ -128,7 +128,7 @@ loud_logic is checked by three benches of its own, each outside the analog corne
 
 | Bench | What it runs | Figure |
 |---|---|---|
-| logic | benches/logic/loud_logic_tb.sv in Icarus: a reference model in the testbench, directed sequences (run raised at each clock of the hold, run falling and rst_n pulsed mid-ramp, at 255 and in the hold) and a fixed-seed random run and rst_n sequence, 45,301 clocks and about 207,000 checks | failures of any check: unit_on equals count > k for every k, popcount equals the decoded code, one code bit changes a step, the stop at 255, four clocks of code 0 before every ramp |
+| logic | benches/logic/loud_logic_tb.sv in Icarus: a reference model in the testbench, directed sequences (run raised at each clock of the hold, run falling and rst_n pulsed mid-ramp, at 255 and in the hold) and a fixed-seed random run and rst_n sequence, 45,301 clocks and 207,064 checks in the CI run | failures of any check: unit_on equals count > k for every k, popcount equals the decoded code, one code bit changes a step, the stop at 255, four clocks of code 0 before every ramp |
 | reset | benches/logic/reset_tb.sv in Icarus on the RTL and on the routed netlist with the kit's functional cell models, from X flops, rst_n held long or pulsed, run X only while rst_n is low and then held at 0 or 1 | unknown output bits on every clock for 300 clocks after the release |
 | flow | the kit's OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc), then OpenSTA on the routed netlist with its parasitics at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, one corner at a time, with a 5 % derate | violations after routing, worst setup and hold slack, routed area, and the routed logic's power with its clock tree |
 
