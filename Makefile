@@ -40,6 +40,7 @@ build/layout/unit_array.gds: layout/unit_array.tcl
 # generated netlists and bench parts, committed
 netlists:
 	$(PYTHON) scripts/gen_unit_array.py
+	$(PYTHON) scripts/gen_gain_trim.py
 	$(PYTHON) scripts/gen_loud_ramp.py
 	$(PYTHON) scripts/gen_bench_parts.py
 
@@ -64,6 +65,7 @@ plots:
 	$(PYTHON) scripts/plot_datasheet.py linearity $(SPEC) doc/plots/inl_dnl.png
 	$(PYTHON) scripts/plot_datasheet.py noise $(SPEC) doc/plots/noise_density.png
 	$(PYTHON) scripts/plot_datasheet.py trim $(SPEC) doc/plots/start_trim.png
+	$(PYTHON) scripts/plot_datasheet.py gain $(SPEC) doc/plots/gain_trim.png
 	$(PYTHON) scripts/plot_datasheet.py yield $(SPEC) doc/plots/model_inl.png
 	$(PYTHON) scripts/plot_ramp.py $(SPEC)/ramp/tt doc/plots/ramp_far_end.png
 

@@ -1,13 +1,15 @@
 miller_amp open-loop response on its vtoi load, resistor bank and full array
 
 .include cells/vtoi.spice
+.include cells/gain_trim.spice
 .include cells/unit_array.spice
 
 vsupply vdd 0 {vdd}
 vreference reference 0 0.6
 rreference reference vref 1k
 
-xvtoi vdd 0 vref rbias sense vbp_array vcp nbias vtoi_core
+* gain trim 15
+xvtoi vdd 0 vref rbias sense vbp_array vcp nbias vdd vdd vdd vdd 0 vtoi_core
 xbank rbias out_dac 0 matched_resistors
 
 * loop closed for dc only, so the amplifier sits at its own operating point

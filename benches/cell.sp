@@ -1,5 +1,9 @@
 unit cell bench
-.param vbp_bias=0.49 vcp_bias=0.7 vtop=0.94
+.include cells/vtoi.spice
+.include cells/gain_trim.spice
+
+* vtop is the top code with trim 31 and g = 0, 398 * 0.6 * 480 / (255 * 465)
+.param vbp_bias=0.49 vcp_bias=0.7 vtop=0.9669
 
 vsupply vdd 0 {vdd}
 vbias vbp 0 {vbp_bias}
@@ -10,17 +14,32 @@ vdrive drive 0 pulse({vdd} 0 5n 0.5n 0.5n 20n 50n)
 rdrive drive in 1k
 xdut vdd 0 vbp vcp out dump in unit_cell
 
+* unit on vtoi's own lines at the top code, vtoi at gain trim 0 with its resistor bank
+vreference vref 0 0.6
+xvtoi vdd 0 vref rbias vbp_array vcp_array nbias 0 0 0 0 0 vtoi
+xbank rbias 0 0 matched_resistors
+vtop_code top 0 {vtop} ac 1
+xtop vdd 0 vbp_array vcp_array top 0 vdd unit_cell
+.nodeset v(xvtoi.xcore.vbp)=0.5 v(vbp_array)=0.5 v(vcp_array)=0.7 v(nbias)=0.8 v(rbias)=0.6
+
 * one event-driven instance, so that the .dc starts each point from the one before
 .model keep_newton adc_bridge(in_low={vdd/2} in_high={vdd/2})
 akeep_newton [vdd] [keep_newton_d] keep_newton
 
 .control
-save all @m.xdut.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save all @m.xdut.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xtop.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xtop.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * unit current at the nominal gate voltage
 op
 let iu_ua = i(vout) * 1e6
 print iu_ua
+
+* margins at the top code with vbp and vcp from vtoi
+let top_source_margin_mv = (v(vdd) - v(xtop.s) - @m.xtop.xsource.msky130_fd_pr__pfet_01v8[vdsat]) * 1e3
+let top_cascode_margin_mv = (v(xtop.s) - v(xtop.c) - @m.xtop.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1e3
+let top_unit_ua = i(vtop_code) * 1e6
+let top_vcp_v = v(vcp_array)
+print top_source_margin_mv top_cascode_margin_mv top_unit_ua top_vcp_v
 
 * gate voltage for the unit current at the top code
 dc vbias 0.2 0.9 0.001
@@ -43,7 +62,8 @@ let switch_drop_mv = (v(xdut.c) - v(out)) * 1e3
 print source_margin_mv cascode_margin_mv switch_drop_mv
 ac lin 1 1 1
 let rout_gohm = -1 / real(i(vout)) / 1e9
-print rout_gohm
+let top_rout_gohm = -1 / real(i(vtop_code)) / 1e9
+print rout_gohm top_rout_gohm
 
 * driver crossing on both edges, in falls at 5 ns and rises at 25.5 ns
 tran 10p 50n

@@ -1,5 +1,6 @@
 LOUD start-up from a supply ramp with every node at 0 V, run low and the reference arriving late
 .include cells/vtoi.spice
+.include cells/gain_trim.spice
 .include cells/loud_ramp.spice
 .include benches/parts/column_load.spice
 
@@ -15,6 +16,13 @@ rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 rtrim4 vdd trim4 1k
+
+* gain trim 15, the nominal span
+rgtrim0 vdd gtrim0 1k
+rgtrim1 vdd gtrim1 1k
+rgtrim2 vdd gtrim2 1k
+rgtrim3 vdd gtrim3 1k
+rgtrim4 gtrim4 0 1k
 
 * run low holds code 0 in the output register
 .param code = 0
@@ -37,7 +45,7 @@ xdut vdd 0 vref out
 + unit_on208 unit_on209 unit_on210 unit_on211 unit_on212 unit_on213 unit_on214 unit_on215 unit_on216 unit_on217 unit_on218 unit_on219 unit_on220 unit_on221 unit_on222 unit_on223
 + unit_on224 unit_on225 unit_on226 unit_on227 unit_on228 unit_on229 unit_on230 unit_on231 unit_on232 unit_on233 unit_on234 unit_on235 unit_on236 unit_on237 unit_on238 unit_on239
 + unit_on240 unit_on241 unit_on242 unit_on243 unit_on244 unit_on245 unit_on246 unit_on247 unit_on248 unit_on249 unit_on250 unit_on251 unit_on252 unit_on253 unit_on254 trim0
-+ trim1 trim2 trim3 trim4
++ trim1 trim2 trim3 trim4 gtrim0 gtrim1 gtrim2 gtrim3 gtrim4
 + loud_ramp
 xcolumns out far column_load
 

@@ -1,6 +1,7 @@
 vtoi operating point with the resistor bank and the full array at its top code
 
 .include cells/vtoi.spice
+.include cells/gain_trim.spice
 .include cells/unit_array.spice
 
 * supplies, vtoi on its own source for its current
@@ -9,7 +10,8 @@ vsupply_array vdd_array 0 {vdd}
 vreference reference 0 0.6
 rreference reference vref 1k
 
-xvtoi vdd 0 vref rbias vbp_array vcp nbias vtoi
+* gain trim 15
+xvtoi vdd 0 vref rbias vbp_array vcp nbias vdd vdd vdd vdd 0 vtoi
 xbank rbias out_dac 0 matched_resistors
 
 * every unit and trim group on, so out_dac sits near 0.94 V

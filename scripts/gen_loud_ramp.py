@@ -36,18 +36,19 @@ def netlist(name="loud_ramp"):
     opened = VARIANTS[name]
     units = [f"unit_on{k}" for k in range(RAMP_UNITS)]
     trims = [f"trim{bit}" for bit in range(TRIM_BITS)]
+    gains = [f"gtrim{bit}" for bit in range(TRIM_BITS)]
     ports = " ".join(["vdd", "vss", "vref", "out"] + opened)
     lines = [
         HEADER,
         f".subckt {name} {ports}",
     ]
     lines += ["+ " + " ".join(units[start:start + 16]) for start in range(0, RAMP_UNITS, 16)]
-    lines += ["+ " + " ".join(trims), ""]
+    lines += ["+ " + " ".join(trims + gains), ""]
 
     if "sense" in opened:
-        vtoi = "xvtoi vdd vss vref rbias sense vbp_array vcp nbias vtoi_core"
+        vtoi = "xvtoi vdd vss vref rbias sense vbp_array vcp nbias " + " ".join(gains) + " vtoi_core"
     else:
-        vtoi = "xvtoi vdd vss vref rbias vbp_array vcp nbias vtoi"
+        vtoi = "xvtoi vdd vss vref rbias vbp_array vcp nbias " + " ".join(gains) + " vtoi"
     feedback = "inn" if "inn" in opened else "out"
     lines += [
         "* blocks",

@@ -21,3 +21,7 @@ Saturation margins of an array unit at out_dac = 0.939 V (benches/vtoi.sp, probe
 | ff_hot | 0.818 | 254 | 209 |
 
 The diode must be resized again whenever the unit cell's source or cascode changes.
+
+## Replaced
+
+The diode did not track the low-Vt cascode, which left 19 mV on the cascode at ff, 85 C, 1.71 V at the top code with trim 31 and gain trim 0. vcp now comes from a low-Vt replica of the unit's cascode under a resistor drop, described in the note "vcp re-split". The figures above are those of the diode.
