@@ -1,9 +1,12 @@
-"""Start trim of the whole ramp circuit: the production search at 27 C, then the trimmed start from 0 C to 85 C.
+"""Gain and start trim of the whole ramp circuit: the production searches at 27 C, then the trimmed start from 0 C to 85 C.
 
-Every trial is a DC solution at code 0. One .dc sweep of the trim register
-over its 32 codes, in Gray order so that one pin moves a step, gives the
-starts that the search reads, and a second sweep of the temperature at the
-trimmed code gives the drift.
+Every trial is a DC solution. One .dc sweep takes the gain register over its
+32 codes at code 0, raises the code to 255 one code a point, and takes the
+register back at code 255, which gives the spans that the gain search reads.
+At the gain code found, one .dc sweep of the trim register over its
+32 codes at code 0 gives the starts that the start search reads, and a
+last sweep of the temperature at the trimmed codes gives the drift. Each
+register is swept in Gray order, so that one pin moves a step.
 """
 
 import os
@@ -13,8 +16,9 @@ from pathlib import Path
 
 import numpy as np
 
-from loud import LSB, START_TARGET, gray_to_binary
-from loud.decks import KEEP_NEWTON, RAMP_UNITS, active_netlist, gmin_points, total_iterations, whole_circuit
+from loud import CODES, LSB, SPAN_NOMINAL, START_TARGET, gain, gray_to_binary
+from loud.decks import KEEP_NEWTON, RAMP_UNITS, ROOT, active_netlist, gmin_points, total_iterations, whole_circuit
+from loud.gain import GAIN_CODES, GAIN_NOMINAL
 from loud.session import Session, SessionError
 from loud.trim import TRIM_BITS, drift, search
 from loud.waves import figure, read_vectors
@@ -22,6 +26,12 @@ from loud.waves import figure, read_vectors
 TRIM_NOMINAL = 16
 TRIM_TEMP = 27
 TRIM_CODES = 1 << TRIM_BITS
+GAIN_SUBSTEPS = 8
+# the gain sweep raises the code from 0 to 255 at its top gain step, CODES_A_POINT codes a point over
+# CODE_RAMP steps of its phase, as the static sweep does: all 255 units switched on together in 16
+# points, or two codes a point, fell into gmin stepping (the note on the gain trim's .dc steps)
+CODES_A_POINT = 1
+CODE_RAMP = 32
 # 0 C to 85 C in steps of 5 C
 DRIFT_SWEEP = (0, 85, 5)
 
@@ -41,22 +51,83 @@ def trim_register(code=TRIM_NOMINAL):
     return lines
 
 
-def write_deck(folder, header, netlist):
-    lines = ["* code 0: the output register holds every ramp unit low through 200 ohm"]
-    lines += [f"rdrive{k} unit_on{k} 0 200" for k in range(RAMP_UNITS)]
-    lines += ["", "* trim register"] + trim_register()
+def gray_bit(step, bit):
+    """Bit b of the Gray code of a whole step given as an expression: bit b of the step xor bit b + 1."""
+    low, high = (f"(floor(({step}) / {1 << shift}) - 2 * floor(({step}) / {2 << shift}))" for shift in (bit, bit + 1))
+    return f"({low} + {high} - 2 * {low} * {high})"
 
-    deck = folder / "trim.sp"
+
+def gain_register(code=GAIN_NOMINAL):
+    """The gain register through 1 kohm a pin, its code the Gray code of the voltage of vgtrim_step.
+
+    Between whole steps the one pin that changes is ramped with the fraction of the step.
+    Whole steps of the gain pins fell into gmin stepping at 7 of the 32 codes at code 0 and 13
+    at code 255 (tt), and quarter steps still at 3 at code 255 (ss_cold), so the gain sweep
+    takes GAIN_SUBSTEPS points a code. vgain_phase, at 0 unless swept, walks the register up
+    over its 32 codes at code 0, the code up to 255 and the register back down in one .dc sweep
+    (gain_phase_step, gain_phase_code).
+    """
+    step = f"(v(gtrim_step) + {gain_phase_step('v(gain_phase)')})"
+    whole = f"floor({step})"
+    fraction = f"({step} - {whole})"
+    lines = ["* gain register", f"vgtrim_step gtrim_step 0 {gray_to_binary(code)}", "vgain_phase gain_phase 0 0"]
+    for bit in range(TRIM_BITS):
+        now, following = gray_bit(whole, bit), gray_bit(f"{whole} + 1", bit)
+        lines.append(f"bgtrim{bit} gtrim_source{bit} 0 v = {{vdd}} * ({now} + {fraction} * ({following} - {now}))")
+        lines.append(f"rgtrim{bit} gtrim_source{bit} gtrim{bit} 1k")
+    return lines
+
+
+def gain_phase_step(phase):
+    """The gain register's step at a phase of the gain sweep: up from 0 to 31, held while the units switch, down to 0."""
+    top = GAIN_CODES - 1
+    return f"(min({phase}, {top}) - max({phase} - {top + CODE_RAMP}, 0))"
+
+
+def gain_phase_code(phase):
+    """The ramp code at a phase of the gain sweep: 0, then up by CODES_A_POINT a point while the register holds its top step."""
+    top = GAIN_CODES - 1
+    return f"min(max(({phase} - {top}) * {CODES_A_POINT * GAIN_SUBSTEPS}, 0), {CODES - 1})"
+
+
+def gain_phases():
+    """The points of the gain sweep, and the indices of each gain code's point at code 0 and at code 255, in code order."""
+    top = GAIN_CODES - 1
+    last = 2 * top + CODE_RAMP
+    points = np.arange(last * GAIN_SUBSTEPS + 1) / GAIN_SUBSTEPS
+    steps = [gray_to_binary(code) for code in range(GAIN_CODES)]
+    return points, [GAIN_SUBSTEPS * step for step in steps], [GAIN_SUBSTEPS * (last - step) for step in steps]
+
+
+def unit_drive():
+    """The output register through 200 ohm a unit, from the code drive: code 0, or code 255 with vselect at 1.
+
+    The gain sweep's phase raises the code too (gain_phase_code), so a deck with the unit drive
+    holds the gain register as well.
+    """
+    units = " ".join(f"unit_on{k}" for k in range(RAMP_UNITS))
+    return ["vselect select 0 0", f"bcode code 0 v = {CODES - 1} * v(select) + {gain_phase_code('v(gain_phase)')}",
+            f".include {ROOT}/benches/parts/code_drive.spice", f"xdrive code {units} code_drive"]
+
+
+def write_deck(folder, header, netlist):
+    trim = ["* trim register"] + trim_register()
+    return gain_deck(folder / "trim.sp", "LOUD gain and start trim at the far end of the column load", header, netlist, trim)
+
+
+def gain_deck(deck, title, header, netlist, trim):
+    """The whole circuit at code 0 unless vselect is altered, with the ramped gain register and the trim lines given."""
+    lines = ["* code 0 unless vselect is altered"] + unit_drive() + [""] + trim
     deck.write_text("\n".join([
-        "LOUD start trim at the far end of the column load",
-        whole_circuit(header, netlist, pins="\n".join(lines)),
+        title,
+        whole_circuit(header, netlist, pins="\n".join(lines), gain_pins="\n".join(gain_register())),
         KEEP_NEWTON,
         "* 1 Tohm from every node to ground, as in the static sweep",
         ".option klu rshunt=1e12 reltol=1e-4",
         ".end",
         "",
     ]))
-    write_spiceinit(folder)
+    write_spiceinit(deck.parent)
     return deck
 
 
@@ -65,7 +136,7 @@ def write_spiceinit(folder):
 
 
 class StartBench:
-    """The whole circuit at code 0 in pipe mode, swept over the trim codes and the temperature."""
+    """The whole circuit in pipe mode, swept over the gain codes, the trim codes and the temperature."""
 
     def __init__(self, session, folder):
         self.session = session
@@ -92,6 +163,21 @@ class StartBench:
         text += Path(self.session.transcript.name).read_text(errors="replace")
         return gmin_points(text)
 
+    def gain_levels(self, temp=None):
+        """(starts, tops) at every gain code, from one .dc sweep of the gain phase: the register up in
+        Gray order at code 0, the code raised to 255, and the register down at code 255."""
+        if temp is not None:
+            self.session.run(f"option temp={temp}")
+        points, at_start, at_top = gain_phases()
+        # the phase adds to vgtrim_step, which the sweep starts from code 0 and leaves at the nominal code
+        self.session.run("alter vgtrim_step dc = 0")
+        far = self.sweep("gain", f"dc vgain_phase 0 {points[-1]:g} {1 / GAIN_SUBSTEPS}", points)
+        self.set_gain(GAIN_NOMINAL)
+        return far[at_start], far[at_top]
+
+    def set_gain(self, code):
+        self.session.run(f"alter vgtrim_step dc = {gray_to_binary(code)}")
+
     def starts(self):
         """Start at every trim code at the trim temperature, swept in Gray order."""
         self.session.run(f"option temp={TRIM_TEMP}")
@@ -116,6 +202,11 @@ def main():
     try:
         with Session(deck) as session:
             bench = StartBench(session, folder)
+            gain_starts, gain_tops = bench.gain_levels(TRIM_TEMP)
+            spans = gain.spans(gain_starts, gain_tops)
+            gain_code, span_trimmed, gain_tried = gain.search(lambda trial: spans[trial])
+            bench.set_gain(gain_code)
+
             table = bench.starts()
             code, trimmed, tried = search(lambda trial: table[trial], START_TARGET)
             starts = bench.drift_starts(code)
@@ -123,11 +214,16 @@ def main():
     except (SessionError, ValueError) as error:
         raise SystemExit(f"trim bench failed: {error}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice used {cpu.ru_utime + cpu.ru_stime:.1f} s of CPU; the search tried codes {sorted(tried)}", file=sys.stderr)
+    print(f"ngspice used {cpu.ru_utime + cpu.ru_stime:.1f} s of CPU; the gain search tried codes {sorted(gain_tried)}, "
+          f"the start search {sorted(tried)}", file=sys.stderr)
 
-    rows = [(TRIM_TEMP, trial, level) for trial, level in enumerate(table)]
-    rows += [(temp, code, level) for temp, level in starts.items()]
-    np.savetxt(folder / "trim_levels.txt", np.array(rows), fmt=["%g", "%d", "%.9f"], header="temp_c trim start_v")
+    # stage 1 the gain search's trials at codes 0 and 255, 2 the start sweep, 3 the drift
+    rows = [(1, TRIM_TEMP, trial, TRIM_NOMINAL, ramp_code, level)
+            for trial in sorted(gain_tried) for ramp_code, level in ((0, gain_starts[trial]), (CODES - 1, gain_tops[trial]))]
+    rows += [(2, TRIM_TEMP, gain_code, trial, 0, level) for trial, level in enumerate(table)]
+    rows += [(3, temp, gain_code, code, 0, level) for temp, level in starts.items()]
+    np.savetxt(folder / "trim_levels.txt", np.array(rows), fmt=["%d", "%g", "%d", "%d", "%d", "%.9f"],
+               header="stage temp_c gtrim trim code far_v")
 
     # the search's own start at 27 C joins the sweep's, so the drift covers 0 C to 85 C with it
     over_range = {**starts, TRIM_TEMP: trimmed}
@@ -138,6 +234,11 @@ def main():
     figure("start_trimmed_mv", 1e3 * trimmed)
     figure("start_0c_mv", 1e3 * starts[DRIFT_SWEEP[0]])
     figure("start_85c_mv", 1e3 * starts[DRIFT_SWEEP[1]])
+    figure("span_error_lsb", abs(span_trimmed - SPAN_NOMINAL) / LSB)
+    figure("gain_code", gain_code)
+    figure("span_untrimmed_mv", 1e3 * spans[GAIN_NOMINAL])
+    figure("span_trimmed_mv", 1e3 * span_trimmed)
+    figure("gain_gmin_points", bench.gmin["gain"])
     figure("gmin_points", bench.gmin["search"])
     figure("drift_gmin_points", bench.gmin["drift"])
     figure("dc_iterations", iterations)

@@ -35,6 +35,14 @@ rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 rtrim4 trim_high trim4 1k"""
 
+GTRIM_NOMINAL = """* gain trim 15
+vgtrim_high gtrim_high 0 {vdd}
+rgtrim0 gtrim_high gtrim0 1k
+rgtrim1 gtrim_high gtrim1 1k
+rgtrim2 gtrim_high gtrim2 1k
+rgtrim3 gtrim_high gtrim3 1k
+rgtrim4 gtrim4 0 1k"""
+
 # each ngspice run of the whole circuit holds about 1.8 GB, most of it the kit's model cards
 SIMULATIONS_AT_ONCE = 2
 
@@ -74,15 +82,16 @@ def port_lines():
     return "\n".join("+ " + " ".join(names[start:start + 16]) for start in range(0, len(names), 16))
 
 
-def whole_circuit(header, netlist, pins=TRIM_NOMINAL):
+def whole_circuit(header, netlist, pins=TRIM_NOMINAL, gain_pins=GTRIM_NOMINAL):
     """The models, loud_ramp and its column load, the supply and vref through 100 ohm.
 
-    pins drives the inputs that the deck does not drive itself, trim 16 unless given.
+    pins and gain_pins drive the trim and gain trim inputs, trim 16 and gain trim 15 unless given.
     """
     return f"""* supply and reference through its source impedance
 .include {header}
 .include {netlist}
 .include {ROOT}/cells/vtoi.spice
+.include {ROOT}/cells/gain_trim.spice
 .include {ROOT}/cells/loud_ramp.spice
 .include {ROOT}/benches/parts/column_load.spice
 
@@ -92,8 +101,11 @@ rreference reference vref 100
 
 {pins}
 
+{gain_pins}
+
 xdut vdd 0 vref out
 {port_lines()}
++ gtrim0 gtrim1 gtrim2 gtrim3 gtrim4
 + loud_ramp
 xcolumns out far column_load
 """

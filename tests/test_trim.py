@@ -114,13 +114,17 @@ def test_missing_sweep_output_fails(stand_in):
 
 def test_deck_holds_the_whole_circuit(tmp_path):
     deck = write_deck(tmp_path, "/header.spice", "/cells.spice").read_text()
-    assert deck.count("\nrdrive") == 255
+    assert "benches/parts/code_drive.spice\n" in deck and "\nxdrive code unit_on0 unit_on1 " in deck and " unit_on254 code_drive\n" in deck
+    assert "vgain_phase gain_phase 0 0\n" in deck
+    assert "vselect select 0 0\n" in deck
     assert "vtrim_step trim_step 0 31\n" in deck
     assert deck.count("\nbtrim") == 5 and deck.count("\nrtrim") == 5
+    assert "vgtrim_step gtrim_step 0 10\n" in deck
+    assert deck.count("\nbgtrim") == 5 and deck.count("\nrgtrim") == 5
     assert "akeep_newton [vdd]" in deck
     ports = deck.split("xdut ")[1].split("+ loud_ramp")[0].split()
     assert ports[:4] == ["vdd", "0", "vref", "out"]
-    assert [port for port in ports if port != "+"][4:] == [f"unit_on{k}" for k in range(255)] + [f"trim{bit}" for bit in range(5)]
+    assert [port for port in ports if port != "+"][4:] == [f"unit_on{k}" for k in range(255)] + [f"trim{bit}" for bit in range(5)] + [f"gtrim{bit}" for bit in range(5)]
     assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1")
 
 

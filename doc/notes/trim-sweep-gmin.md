@@ -33,8 +33,7 @@ Each attempt ran the trim deck of the tt corner (header and extracted netlist of
 |---|---|---|---|
 | binary order, whole codes (bench, stopped in its first sweep) | 32 | at least 8 when stopped | |
 | binary order, each pin moved over four quarter-code points (bench, stopped) | 125 | at least 10 when stopped | |
-| Gray order, one pin a step, whole steps (batch) | 32 | 8: steps 0, 1, 2, 7, 16 and three more | 12,427 |
-| Gray order, itl2 = 200 (batch) | 32 | 8 | 20,415 |
+| Gray order, one pin a step, whole steps (batch; itl2 = 200 the same 8 in 20,415) | 32 | 8: steps 0, 1, 2, 7, 16 and three more | 12,427 |
 | Gray order, the moving pin over four quarter steps (batch) | 125 | 10 | 14,682 |
 | Gray order, whole steps, the bench at tt | 32 + 18 | 8 in the search sweep, 3 in the drift sweep | 13,293 |
 | maxord = 1 (batch, search and drift) | 32 + 18 | 7 and 2 | 11,212 |
@@ -42,3 +41,20 @@ Each attempt ran the trim deck of the tt corner (header and extracted netlist of
 | maxord = 1, each step a ramp of 10 points (bench at tt / ss_cold / ff_hot) | 311 + 18 | 4 / 18 / 18 in the search sweep | 9,101 / 24,613 / 20,652 |
 
 The bench keeps the Gray order with whole steps and maxord = 1 from the static sweep. `signoff sim signoff/loud.toml trim --corner tt --samples 0` on the work tree of 2026-12-24 gave 7 points in the search sweep, 2 in the drift sweep, 10,856 iterations and 2.16 CPU-minutes. The ramped steps met the row at tt only, so they were not kept. The row trim_gmin stays on the pending list with its figure until ramp_buffer's output stage is reworked for the bottom of its range, with its input stage (design review, finding 32).
+
+## Attempts of 2026-12-25
+
+Batch decks of the tt, ss_cold and ff_hot trim decks (27 C), rebuilt from the extracted array and the cells of commit 0cec819 with maxord = 1, each run once:
+
+| Deck | Points in gmin stepping, of the op and the sweep |
+|---|---|
+| Gray order as the bench, tt / ss_cold | 8 / 11 |
+| sinks, their mirror, the NMOS tail and the boost sinks twice as wide (sink Vdsat 0.101 V to 0.078 V), tt / ss_cold | 8 / 11 |
+| that and the NMOS cascodes twice as wide, tt / ss_cold (the cascodes alone: 8 at tt) | 8 / 11 |
+| ramp code 0 to 31 and back, one unit a step, trim held, tt / ss_cold | 2 / 1 up, 2 / 1 down |
+| ramp code 0, 1, 3, 7, 15, 31 and back (jumps of 8 and 16 units), tt | 3 up, 4 down |
+| trim pins on one by one (jumps of 1 to 16 units) and off again, tt | 4 up, 4 down |
+| the same with the NMOS cascodes and boost removed / boost held at 0.75 V / clamps removed / NMOS pair removed, tt | 2 / 4 / 4 / 4 |
+| the bench with the trim register in eighth steps, the moving pin ramped as the gain register's (work tree of 0bc78fb), ss_cold sample 3 / samples 1 and 2, stopped | 16 in the search sweep, 31,359 iterations, 6.04 CPU-minutes / 30 and 26 in all sweeps so far |
+
+So the margin of the sinks and cascodes is not the cause: the failing points do not move when either is doubled. The sweep fails where many units switch in one point, whatever the net change (binary order, one unit net a step, needed gmin stepping at 6 more of its first 22 points at tt, past the first two, before it was stopped), and converges for single-unit steps in both directions. It fails only with the NMOS cascodes in the buffer, with or without their boost. ramp_buffer alone in unity gain took input jumps of 75 mV without gmin stepping but not jumps of 1.2 V, which the boost made fail. The likely path, not shown by a trace of the iterations: a point where many units switch gives Newton a first iterate far from the solution, and with 0.16 V across the output cascode the output swings below the fold node, into a region from which Newton does not return within its 50 iterations (200 did not help either, above). No circuit change is made for the simulator's path alone; the row stays pending until the buffer's output stage is reworked with its input stage (issue of the 20 MHz step). Eighth steps of the trim pins, which took the gain sweeps from a third of their codes down to the operating point, made the search sweep worse (16 points at ss_cold sample 3 against 11 in whole steps), so the trim register keeps whole steps.
