@@ -16,8 +16,9 @@ from loud.bench_noise import block_noise, read_parts
 from loud.decks import (KEEP_NEWTON, ROOT, TRIM_NOMINAL, active_netlist, code_sweep_deck, gmin_points, port_lines,
                         read_code_sweep, simulate_all, sweep_effort, whole_circuit)
 from loud.linearity import endpoint_fit, worst
-from loud.model import (LOAD_SEGMENTS, NOISE_BAND, REFERENCE_UNITS, Curve, Noise, Parameters, agreement, dac_levels,
-                        inl, instances, levels, noise_parts, total_noise, yield_pct)
+from loud.model import (LOAD_SEGMENTS, NOISE_BAND, Curve, Noise, Parameters, agreement, dac_levels, gain_range_pct,
+                        gain_steps_pct, inl, instance_errors, instances, levels, noise_parts, reference_units, spans,
+                        total_noise, worst_step, yield_pct)
 from loud.noise import integrate_density
 from loud.waves import figure, read_columns, read_vectors
 
@@ -34,6 +35,9 @@ NOISE_SWEEP = "dec 20 1k 1g"
 MISMATCH_SEED = 1
 MISMATCH_CELLS = 256
 MISMATCH_BUFFERS = 16
+MISMATCH_DIVIDERS = 32
+# the gain trim's divider: 17 fixed to rbias, the groups of gtrim0..gtrim4, 16 to vss
+DIVIDER_PARTS = (17, 1, 2, 4, 8, 16, 16)
 BUFFER_MISMATCH_SWEEP = (0.28, 0.96, 0.01)
 YIELD_INSTANCES = 1000
 YIELD_SEED = 20240
@@ -46,12 +50,13 @@ def preamble(header, netlist):
     return f""".include {header}
 .include {netlist}
 .include {ROOT}/cells/vtoi.spice
+.include {ROOT}/cells/gain_trim.spice
 .include {ROOT}/benches/parts/column_load.spice
 
 vsupply vdd 0 {{vdd}}
 vreference reference 0 dc 0.6 ac 1
 rreference reference vref 100
-xvtoi vdd 0 vref rbias vbp_array vcp nbias vtoi"""
+xvtoi vdd 0 vref rbias vbp_array vcp nbias vdd vdd vdd vdd 0 vtoi"""
 
 
 def sweep(values):
@@ -157,6 +162,35 @@ vinput input 0 0.6
 .control
 dc vinput {sweep(BUFFER_MISMATCH_SWEEP)}
 wrdata buffers.txt {probes}
+.endc
+.end
+"""
+
+
+def divider_mismatch_deck(header, netlist, count=MISMATCH_DIVIDERS):
+    lines = [f"vsupply{k} vdd vdd{k} 0\nvmeter{k} level out{k} 0\n"
+             f"xgain{k} vdd{k} 0 vbp_array out{k} gtrim0 gtrim1 gtrim2 gtrim3 gtrim4 gain_trim" for k in range(count)]
+    pins = [f"bgtrim{bit} gtrim{bit} 0 v = v(step) > {bit + 0.5} && v(step) < {bit + 1.5} ? v(vdd) : 0"
+            for bit in range(5)]
+    meters = " ".join([f"i(vmeter{k})" for k in range(count)] + [f"i(vsupply{k})" for k in range(count)])
+    return f"""LOUD model block: a fixed-seed mismatch sample of {count} gain trim dividers on vtoi's gate line
+{preamble(header, netlist)}
+xresistors rbias rload 0 matched_resistors
+vload rload 0 0.6
+
+* each divider's supply and its output at mid-level through their own ammeters
+vlevel level 0 0.6
+{chr(10).join(lines)}
+
+* step 0 leaves every gtrim pin low, step b + 1 sets gtrim b alone
+vstep step 0 0
+{chr(10).join(pins)}
+
+.option klu rshunt=1e12
+
+.control
+dc vstep 0 5 1
+wrdata dividers.txt {meters}
 .endc
 .end
 """
@@ -294,6 +328,39 @@ def sigma_of(currents):
     return float(np.std(currents, ddof=1) / np.mean(currents))
 
 
+def read_divider_shares(path, count=MISMATCH_DIVIDERS):
+    """Share of each divider part in its two sources' current, one row for each divider of the sample."""
+    table = read_columns(path, 4 * count)
+    steps = len(DIVIDER_PARTS) - 1
+    if table.shape[0] != steps:
+        raise ValueError(f"{path}: {table.shape[0]} steps, expected {steps}")
+    into_rbias = -table[:, 1:2 * count:2]
+    supply = table[:, 2 * count + 1::2]
+    if np.any(into_rbias <= 0) or np.any(supply <= 0):
+        raise ValueError(f"{path}: a divider sinks current from rbias or its supply")
+    fixed = into_rbias[0]
+    groups = into_rbias[1:] - fixed
+    total = supply[0]
+    parts = np.vstack([fixed, groups, total - fixed - groups.sum(axis=0)]).T / total[:, None]
+    if np.any(parts <= 0):
+        raise ValueError(f"{path}: a divider part carries no current")
+    return parts
+
+
+def sigma_of_divider(shares, devices=DIVIDER_PARTS):
+    """sigma of one divider device's share, pooled over the parts of every divider.
+
+    A part of n devices strays from its mean share by sigma^2 (1/n - 1/64) in variance, so the
+    sum over parts of n times that variance is sigma^2 (parts - 1).
+    """
+    shares = np.asarray(shares, dtype=float)
+    if shares.ndim != 2 or shares.shape[1] != len(devices) or shares.shape[0] < 2:
+        raise ValueError(f"need the shares of {len(devices)} parts of two or more dividers")
+    spread = shares / shares.mean(axis=0) - 1
+    pooled = np.sum(np.asarray(devices) * np.sum(spread ** 2, axis=0))
+    return float(np.sqrt(pooled / ((shares.shape[0] - 1) * (len(devices) - 1))))
+
+
 def parameters_from(operating_point, unit_sweep, buffer_sweep, sigma_unit):
     """Model parameters from the block results.
 
@@ -308,7 +375,7 @@ def parameters_from(operating_point, unit_sweep, buffer_sweep, sigma_unit):
         raise ValueError("the reference segment carries no current")
     rbias = operating_point["rbias_v"]
     bias_resistance = rbias / bias_current
-    reference_current = bias_current / REFERENCE_UNITS
+    reference_current = bias_current / reference_units()
     buffer_input, buffer_output = (np.asarray(column, dtype=float) for column in buffer_sweep)
     return Parameters(
         vref=operating_point["vref_v"],
@@ -364,7 +431,8 @@ def main():
     run = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     print(f"model: corner {os.environ.get('SIGNOFF_CORNER')}, no mismatch in the sweep; the unit's sigma from "
-          f"{MISMATCH_CELLS} cells and {MISMATCH_BUFFERS} buffer curves at seed {MISMATCH_SEED}", file=sys.stderr)
+          f"{MISMATCH_CELLS} cells, the divider's from {MISMATCH_DIVIDERS} gain trims and {MISMATCH_BUFFERS} buffer curves "
+          f"at seed {MISMATCH_SEED}", file=sys.stderr)
     try:
         netlist = active_netlist(run)
 
@@ -374,6 +442,7 @@ def main():
             run / "blocks": blocks_deck(header, netlist),
             run / "mismatch": mismatch_deck(mismatched, netlist),
             run / "buffer_mismatch": buffer_mismatch_deck(mismatched, netlist),
+            run / "divider_mismatch": divider_mismatch_deck(mismatched, netlist),
         }
         sweep = {run / "levels": code_sweep_deck(header, netlist, PROBES)}
         cpu = simulate_all({**blocks, **sweep, run / "noise_whole": whole_noise_deck(header, netlist)},
@@ -383,6 +452,7 @@ def main():
         currents = read_currents(run / "mismatch" / "cells.txt", MISMATCH_CELLS)
         parameters = parameters_from(operating_point, unit_sweep, buffer_sweep, sigma_of(currents))
         parameters.buffer_samples = read_buffer_samples(run / "buffer_mismatch" / "buffers.txt")
+        parameters.sigma_divider = sigma_of_divider(read_divider_shares(run / "divider_mismatch" / "dividers.txt"))
         level = float(dac_levels(parameters)[NOISE_CODE])
         load = float(np.interp(level, unit_sweep[0], unit_sweep[0] / unit_sweep[2]))
         noise_blocks = {
@@ -409,6 +479,11 @@ def main():
         transistor_inl = endpoint_fit(far)[1]
         difference, code = agreement(model_inl, transistor_inl)
         instance_inl = instances(parameters, YIELD_INSTANCES, YIELD_SEED)
+
+        # the gain trim's range and steps, nominal and over the same instances
+        gain_spans = spans(parameters)
+        errors, buffers = instance_errors(parameters, YIELD_INSTANCES, YIELD_SEED)
+        instance_spans = spans(parameters, errors=errors, buffers=buffers)
         parts = noise_parts(noise)
         model_noise = total_noise(noise)
     except ValueError as error:
@@ -428,6 +503,10 @@ def main():
     figure("model_inl_lsb", abs(worst(model_inl)))
     figure("transistor_inl_lsb", abs(worst(transistor_inl)))
     figure("yield_worst_inl_lsb", float(np.max(np.abs(worst_inl))))
+    figure("gain_range_pct", float(gain_range_pct(gain_spans)))
+    figure("gain_step_worst_pct", worst_step(gain_steps_pct(gain_spans)))
+    figure("gain_range_instances_pct", float(np.min(gain_range_pct(instance_spans))))
+    figure("gain_step_worst_instances_pct", worst_step(gain_steps_pct(instance_spans)))
     figure("noise_mv", 1e3 * model_noise)
     for part in sorted(parts):
         figure(f"noise_{part}_mv", 1e3 * parts[part])
@@ -438,9 +517,10 @@ def main():
     figure("span_transistor_mv", 1e3 * (far[-1] - far[0]))
     figure("loop_offset_mv", 1e3 * parameters.loop_offset)
     figure("segment_ratio", float(parameters.ratio(level)))
-    figure("unit_current_ua", 1e6 * operating_point["bias_current_a"] / REFERENCE_UNITS)
+    figure("unit_current_ua", 1e6 * operating_point["bias_current_a"] / reference_units())
     figure("unit_rout_gohm", 1e-9 * output_resistance(unit_sweep[0], unit_sweep[1], TOP_LEVEL))
     figure("sigma_unit_pct", 100 * parameters.sigma_unit)
+    figure("sigma_divider_pct", 100 * parameters.sigma_divider)
     figure("buffer_offset_mv", 1e3 * float(parameters.buffer(level)))
     dac = dac_levels(parameters)
     offsets = parameters.buffer(dac)

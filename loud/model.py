@@ -1,13 +1,15 @@
 """Model of the ramp's static errors and noise, from parameters of block simulations.
 
-The far-end level of code n at start trim t is
+The reference segment holds 14 units and (17 + g)/32 of a unit, so the far-end
+level of code n at start trim t and gain trim g is
 
-    V(n, t) = (112 + t + n) * Vref / 255
+    V(n, t, g) = (112 + t + n) * Vref * 480 / (255 * (465 + g))
 
-to first order. The model adds each unit's current error, the units' finite
-output resistance against the output level, the load's voltage coefficient
-(the segments' ratio), the reference loop's offset and the buffer's offset and
-gain against its input level.
+to first order, and (112 + t + n) * Vref / 255 at g = 15. The model adds each
+unit's current error, the errors of the gain trim's two sources and of its
+divider's shares, the units' finite output resistance against the output level,
+the load's voltage coefficient (the segments' ratio), the reference loop's
+offset and the buffer's offset and gain against its input level.
 """
 
 from dataclasses import dataclass, field
@@ -21,12 +23,20 @@ from loud.noise import integrate_density
 FIXED_UNITS = 112
 RAMP_UNITS = CODES - 1
 TRIM_UNITS = 31
-REFERENCE_UNITS = 15
-LOAD_SEGMENTS = 17
-RATIO = REFERENCE_UNITS * LOAD_SEGMENTS
 TRIM_NOMINAL = 16
+LOAD_SEGMENTS = 17
 VREF = 0.6
 NOISE_BAND = (1e3, 1e9)
+
+# gain trim: two unit sources into 64 divider devices of 1/32 unit each
+WHOLE_REFERENCE_UNITS = 14
+GAIN_SOURCES = 2
+FRACTIONS = 32
+DIVIDER_DEVICES = GAIN_SOURCES * FRACTIONS
+FIXED_FRACTIONS = 17
+GAIN_CODES = 32
+GAIN_NOMINAL = 15
+GAIN_STEP_PCT = 0.2
 
 # the level is a fixed point of V = N * Iu(V) * RL(V), whose slope is near 1e-3
 ITERATIONS = 40
@@ -73,75 +83,162 @@ class Parameters:
     unit: Curve = field(default_factory=lambda: Curve.constant(1.0))
     # buffer output less input, against the input level
     buffer: Curve = field(default_factory=lambda: Curve.constant(0.0))
-    # sigma(Iu)/Iu of one unit cell
+    # sigma(Iu)/Iu of one unit cell, and of each of the gain trim's two sources
     sigma_unit: float = 0.0
+    # sigma of one gain trim divider device's share of its two sources' current, which the
+    # model bench measures on a mismatch sample of 32 gain_trim blocks
+    sigma_divider: float = 0.0
     # the buffer curves of mismatch samples, which the instances take in turn
     buffer_samples: list = field(default_factory=list)
 
 
 @dataclass
 class Errors:
-    """Relative current error of every unit of one instance, or of many along a first axis."""
+    """Relative current error of every unit and divider share of one instance, or of many along a first axis."""
 
     ramp: np.ndarray
     fixed: np.ndarray
     trim: np.ndarray
     reference: np.ndarray
+    sources: np.ndarray
+    divider: np.ndarray
 
     @classmethod
     def none(cls):
-        return cls(np.zeros(RAMP_UNITS), np.zeros(FIXED_UNITS), np.zeros(TRIM_UNITS), np.zeros(REFERENCE_UNITS))
+        return cls(np.zeros(RAMP_UNITS), np.zeros(FIXED_UNITS), np.zeros(TRIM_UNITS),
+                   np.zeros(WHOLE_REFERENCE_UNITS), np.zeros(GAIN_SOURCES), np.zeros(DIVIDER_DEVICES))
 
     @classmethod
-    def draw(cls, sigma, count, rng):
-        def units(size):
+    def draw(cls, sigma_unit, sigma_divider, count, rng):
+        def draws(sigma, size):
             return sigma * rng.standard_normal((count, size))
-        return cls(units(RAMP_UNITS), units(FIXED_UNITS), units(TRIM_UNITS), units(REFERENCE_UNITS))
+        return cls(draws(sigma_unit, RAMP_UNITS), draws(sigma_unit, FIXED_UNITS), draws(sigma_unit, TRIM_UNITS),
+                   draws(sigma_unit, WHOLE_REFERENCE_UNITS), draws(sigma_unit, GAIN_SOURCES),
+                   draws(sigma_divider, DIVIDER_DEVICES))
 
 
-def trim_units(trim):
-    """Which of the 31 trim units are on: groups of 1, 2, 4, 8 and 16 in that order."""
-    if not 0 <= trim <= TRIM_UNITS:
-        raise ValueError(f"trim {trim} is not a 5-bit code")
-    on = np.zeros(TRIM_UNITS, dtype=bool)
+def five_bit(code, name):
+    if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)) or not 0 <= code < 32:
+        raise ValueError(f"{name} {code!r} is not a 5-bit code")
+    return int(code)
+
+
+def binary_groups(code):
+    """Which of 31 devices a 5-bit code turns on: groups of 1, 2, 4, 8 and 16 in that order."""
+    on = np.zeros(31, dtype=bool)
     for bit in range(5):
-        if trim >> bit & 1:
+        if code >> bit & 1:
             on[(1 << bit) - 1:(2 << bit) - 1] = True
     return on
 
 
+def trim_units(trim):
+    """Which of the 31 trim units are on."""
+    return binary_groups(five_bit(trim, "trim"))
+
+
+def gain_devices(gain):
+    """Which of the 64 divider devices feed the reference: 17 always, then the groups that gain turns on.
+
+    The last 16 always go to vss.
+    """
+    on = np.zeros(DIVIDER_DEVICES, dtype=bool)
+    on[:FIXED_FRACTIONS] = True
+    on[FIXED_FRACTIONS:FIXED_FRACTIONS + 31] = binary_groups(five_bit(gain, "gain"))
+    return on
+
+
+def reference_units(gain=GAIN_NOMINAL):
+    """Ideal current of the reference segment in units, 14 + (17 + g)/32."""
+    return WHOLE_REFERENCE_UNITS + (FIXED_FRACTIONS + five_bit(gain, "gain")) / FRACTIONS
+
+
+def reference_current(gain, errors):
+    """Current of the reference segment in units: the whole units and the divider's shares that gain steers in."""
+    whole = np.sum(1 + errors.reference, axis=-1, keepdims=True)
+    sources = np.sum(1 + errors.sources, axis=-1, keepdims=True)
+    shares = 1 + errors.divider
+    steered = np.sum(shares * gain_devices(gain), axis=-1, keepdims=True) / np.sum(shares, axis=-1, keepdims=True)
+    return whole + sources * steered
+
+
 def weights(trim, errors):
-    """Sum of (1 + e) over the units on at each code, over the reference units' mean (1 + e)."""
+    """Sum of (1 + e) over the units on at each code."""
     ramp = np.cumsum(1 + errors.ramp, axis=-1)
     ramp = np.concatenate([np.zeros(ramp.shape[:-1] + (1,)), ramp], axis=-1)
     fixed = np.sum(1 + errors.fixed, axis=-1, keepdims=True)
     trimmed = np.sum((1 + errors.trim) * trim_units(trim), axis=-1, keepdims=True)
-    reference = np.mean(1 + errors.reference, axis=-1, keepdims=True)
-    return (fixed + trimmed + ramp) / reference
+    return fixed + trimmed + ramp
 
 
-def dac_levels(parameters, trim=TRIM_NOMINAL, errors=None):
-    """Level of out_dac at every code, solved for the level-dependent terms."""
-    errors = Errors.none() if errors is None else errors
-    ideal = weights(trim, errors) * (parameters.vref + parameters.loop_offset) / RATIO
+def solve(parameters, ideal):
+    """Levels of out_dac from their first-order values, through the level-dependent terms."""
     level = ideal
     for _ in range(ITERATIONS):
         level = ideal * parameters.ratio(level) * parameters.unit(level)
     return level
 
 
-def levels(parameters, trim=TRIM_NOMINAL, errors=None, buffers=None):
-    """Far-end level of every code.
+def dac_levels(parameters, trim=TRIM_NOMINAL, gain=GAIN_NOMINAL, errors=None, codes=slice(None)):
+    """Level of out_dac at every code, or at the codes given."""
+    errors = Errors.none() if errors is None else errors
+    scale = (parameters.vref + parameters.loop_offset) / (LOAD_SEGMENTS * reference_current(gain, errors))
+    return solve(parameters, weights(trim, errors)[..., codes] * scale)
 
-    buffers gives a buffer curve for each instance of errors, in place of the nominal one.
-    """
-    dac = dac_levels(parameters, trim, errors)
+
+def far_levels(parameters, dac, buffers=None):
+    """Far-end levels of out_dac's levels, through the nominal buffer or through one curve for each instance."""
     if buffers is None:
         return dac + parameters.buffer(dac)
     dac = np.atleast_2d(dac)
     if len(buffers) != dac.shape[0]:
         raise ValueError(f"{len(buffers)} buffer curves for {dac.shape[0]} instances")
     return dac + np.array([buffer(row) for buffer, row in zip(buffers, dac)])
+
+
+def levels(parameters, trim=TRIM_NOMINAL, gain=GAIN_NOMINAL, errors=None, buffers=None):
+    """Far-end level of every code.
+
+    buffers gives a buffer curve for each instance of errors, in place of the nominal one.
+    """
+    return far_levels(parameters, dac_levels(parameters, trim, gain, errors), buffers)
+
+
+def spans(parameters, trim=TRIM_NOMINAL, errors=None, buffers=None):
+    """Code 255 less code 0 at far end for every gain code, along the last axis."""
+    ends = [far_levels(parameters, dac_levels(parameters, trim, gain, errors, [0, -1]), buffers)
+            for gain in range(GAIN_CODES)]
+    return np.stack([end[..., 1] - end[..., 0] for end in ends], axis=-1)
+
+
+def checked_spans(spans_of_gains):
+    spans_of_gains = np.asarray(spans_of_gains, dtype=float)
+    if spans_of_gains.shape[-1:] != (GAIN_CODES,) or not np.all(np.isfinite(spans_of_gains)):
+        raise ValueError(f"need a finite span at each of the {GAIN_CODES} gain codes")
+    return spans_of_gains
+
+
+def gain_range_pct(spans_of_gains):
+    """The smaller move of the span at g = 0 and at g = 31 from its value at g = 15, in percent."""
+    spans_of_gains = checked_spans(spans_of_gains)
+    nominal = spans_of_gains[..., GAIN_NOMINAL]
+    low = np.abs(spans_of_gains[..., 0] / nominal - 1)
+    high = np.abs(spans_of_gains[..., -1] / nominal - 1)
+    return 100 * np.minimum(low, high)
+
+
+def gain_steps_pct(spans_of_gains):
+    """Fall of the span from each gain code to the next, in percent of the span at g = 15."""
+    spans_of_gains = checked_spans(spans_of_gains)
+    return -100 * np.diff(spans_of_gains, axis=-1) / spans_of_gains[..., GAIN_NOMINAL, None]
+
+
+def worst_step(steps_pct):
+    """The step farthest from 0.2 %, over every step given."""
+    steps_pct = np.ravel(steps_pct)
+    if steps_pct.size == 0 or not np.all(np.isfinite(steps_pct)):
+        raise ValueError("no finite steps to judge")
+    return float(steps_pct[np.argmax(np.abs(steps_pct - GAIN_STEP_PCT))])
 
 
 def inl(levels_of_codes):
@@ -162,12 +259,18 @@ def agreement(model_inl, transistor_inl):
     return worst(difference), int(np.argmax(np.abs(difference)))
 
 
-def instances(parameters, count, seed, trim=TRIM_NOMINAL):
-    """INL of count instances, unit errors drawn with sigma_unit from a fixed seed and the buffer samples in turn."""
-    errors = Errors.draw(parameters.sigma_unit, count, np.random.default_rng(seed))
+def instance_errors(parameters, count, seed):
+    """Errors of count instances from a fixed seed, and the buffer samples in turn."""
+    errors = Errors.draw(parameters.sigma_unit, parameters.sigma_divider, count, np.random.default_rng(seed))
     samples = parameters.buffer_samples
     buffers = [samples[index % len(samples)] for index in range(count)] if samples else None
-    return inl(levels(parameters, trim, errors, buffers))
+    return errors, buffers
+
+
+def instances(parameters, count, seed, trim=TRIM_NOMINAL, gain=GAIN_NOMINAL):
+    """INL of count instances."""
+    errors, buffers = instance_errors(parameters, count, seed)
+    return inl(levels(parameters, trim, gain, errors, buffers))
 
 
 def yield_pct(instance_inl, limit=0.5):

@@ -4,14 +4,17 @@ import numpy as np
 import pytest
 
 from loud import CODES, LSB
-from loud.bench_model import (mismatch_header, parameters_from, read_blocks, read_buffer_samples, read_currents,
-                              read_log_values, read_noise, sigma_of)
+from loud.bench_model import (DIVIDER_PARTS, mismatch_header, parameters_from, read_blocks, read_buffer_samples,
+                              read_currents, read_divider_shares, read_log_values, read_noise, sigma_of,
+                              sigma_of_divider)
 from loud.linearity import endpoint_fit
-from loud.model import (Curve, Errors, Noise, Parameters, agreement, dac_levels, inl, instances, levels, noise_parts,
-                        total_noise, trim_units, weights, yield_pct)
+from loud.model import (Curve, Errors, Noise, Parameters, agreement, dac_levels, gain_devices, gain_range_pct,
+                        gain_steps_pct, inl, instance_errors, instances, levels, noise_parts, reference_current,
+                        reference_units, spans, total_noise, trim_units, weights, worst_step, yield_pct)
 
 CASES = Path(__file__).parent / "cases" / "model"
 CODE = np.arange(CODES)
+GAIN = np.arange(32)
 
 
 def test_ideal_parameters_give_the_ratio():
@@ -32,6 +35,115 @@ def test_trim_groups_are_binary():
     assert list(np.nonzero(trim_units(16))[0]) == list(range(15, 31))
     with pytest.raises(ValueError):
         trim_units(32)
+
+
+@pytest.mark.parametrize("gain, units", [(0, 14 + 17 / 32), (15, 15.0), (16, 15 + 1 / 32), (31, 15.5)])
+def test_reference_holds_its_fractions(gain, units):
+    assert reference_units(gain) == units
+    assert gain_devices(gain).sum() == 17 + gain
+    assert reference_current(gain, Errors.none()) == pytest.approx(units, rel=1e-15)
+
+
+def test_gain_groups_are_binary_and_the_last_16_go_to_vss():
+    assert list(np.nonzero(gain_devices(0))[0]) == list(range(17))
+    assert list(np.nonzero(gain_devices(2))[0]) == list(range(17)) + [18, 19]
+    assert list(np.nonzero(gain_devices(16))[0]) == list(range(17)) + list(range(32, 48))
+    assert not gain_devices(31)[48:].any()
+
+
+@pytest.mark.parametrize("gain, trim", [(0, 16), (15, 16), (31, 16), (0, 0), (31, 31)])
+def test_gain_scales_every_level(gain, trim):
+    far = levels(Parameters(), trim, gain)
+    assert far == pytest.approx((112 + trim + CODE) * 0.6 * 480 / (255 * (465 + gain)), rel=1e-12)
+
+
+@pytest.mark.parametrize("gain, span", [(0, 288 / 465), (15, 0.6), (31, 288 / 496)])
+def test_ideal_span_against_gain(gain, span):
+    assert spans(Parameters())[gain] == pytest.approx(span, rel=1e-9)
+
+
+def test_ideal_gain_steps_and_range():
+    steps = gain_steps_pct(spans(Parameters()))
+    # span(g) = 0.6 * 480 / (465 + g), so a step is 480 / ((465 + g)(466 + g)) of span(15)
+    expected = 100 * 480 / ((465 + GAIN[:-1]) * (466 + GAIN[:-1]))
+    assert steps == pytest.approx(expected, rel=1e-9)
+    assert steps[0] == pytest.approx(0.22151, rel=1e-4)
+    assert steps[-1] == pytest.approx(0.19550, rel=1e-4)
+    assert worst_step(steps) == pytest.approx(steps[0], rel=1e-12)
+    # 15/465 and 16/496 are both 1/31
+    assert gain_range_pct(spans(Parameters())) == pytest.approx(100 / 31, rel=1e-9)
+
+
+def test_source_error_moves_the_fractions_alone():
+    errors = Errors.none()
+    errors.sources[0] = 0.04
+    for gain in (0, 15, 31):
+        reference = 14 + 2.04 * (17 + gain) / 64
+        assert spans(Parameters(), errors=errors)[gain] == pytest.approx(0.6 * 255 / (17 * reference), rel=1e-12)
+
+
+def test_one_divider_share_error_makes_a_known_step():
+    # the group of 1 carries 10 % more than its neighbours
+    errors = Errors.none()
+    errors.divider[17] = 0.1
+    span = spans(Parameters(), errors=errors)
+    reference = 14 + 2 * np.array([17, 18.1, 19, 20.1, 21]) / 64.1
+    expected = 0.6 * 255 / (17 * reference)
+    assert span[:5] == pytest.approx(expected, rel=1e-12)
+    # the steps that turn the group of 1 on are 1.1 devices, those that turn it off 0.9
+    ideal = gain_steps_pct(spans(Parameters()))
+    assert gain_steps_pct(span)[:4] / ideal[:4] == pytest.approx([1.1, 0.9, 1.1, 0.9], rel=2e-3)
+
+
+def test_a_gain_group_exchanged_breaks_monotonicity():
+    # groups 1 and 2 carrying each other's share: g = 1 gives 2 devices, g = 2 gives 1
+    errors = Errors.none()
+    errors.divider[17] = 1.0
+    errors.divider[18:20] = -0.5
+    steps = gain_steps_pct(spans(Parameters(), errors=errors))
+    assert steps[1] < 0
+    assert worst_step(steps) == pytest.approx(steps[1], rel=1e-12)
+
+
+def test_errors_draw_each_sigma():
+    errors = Errors.draw(0.0, 0.05, 400, np.random.default_rng(2))
+    assert errors.sources.shape == (400, 2) and errors.divider.shape == (400, 64)
+    assert not errors.sources.any() and not errors.reference.any()
+    assert np.std(errors.divider) == pytest.approx(0.05, rel=0.05)
+    errors = Errors.draw(0.01, 0.0, 400, np.random.default_rng(2))
+    assert np.std(errors.sources) == pytest.approx(0.01, rel=0.1) and not errors.divider.any()
+
+
+def test_divider_mismatch_spreads_the_steps_of_instances():
+    parameters = Parameters(sigma_divider=0.02)
+    errors, buffers = instance_errors(parameters, 200, 4)
+    steps = gain_steps_pct(spans(parameters, errors=errors, buffers=buffers))
+    assert steps.shape == (200, 31)
+    # the step from 15 to 16 swaps 15 devices for 16, so its spread is near sqrt(31) devices' sigma
+    ideal = 100 * 480 / (480 * 481)
+    assert np.std(steps[:, 15]) / ideal == pytest.approx(0.02 * np.sqrt(31), rel=0.2)
+    assert np.std(steps[:, 0]) / ideal == pytest.approx(0.02, rel=0.3)
+
+
+@pytest.mark.parametrize("gain", [-1, 32, np.nan, 2.5, True, "15"])
+def test_garbled_gain_fails(gain):
+    with pytest.raises(ValueError):
+        levels(Parameters(), gain=gain)
+    with pytest.raises(ValueError):
+        reference_units(gain)
+
+
+def test_garbled_spans_fail():
+    span = spans(Parameters())
+    with pytest.raises(ValueError):
+        gain_steps_pct(span[:-1])
+    span[7] = np.nan
+    with pytest.raises(ValueError):
+        gain_steps_pct(span)
+    with pytest.raises(ValueError):
+        gain_range_pct(span)
+    with pytest.raises(ValueError):
+        worst_step([0.2, np.nan])
 
 
 def test_output_resistance_gives_its_bow():
@@ -88,15 +200,16 @@ def test_one_unit_error_makes_a_known_step():
     assert np.delete(steps, 99) == pytest.approx(1.0, rel=1e-9)
 
 
-def test_reference_error_scales_every_level():
+def test_reference_and_source_errors_scale_every_level():
     errors = Errors.none()
     errors.reference[:] = 0.02
+    errors.sources[:] = 0.02
     far = levels(Parameters(), errors=errors)
     assert far == pytest.approx((128 + CODE) * 0.6 / 255 / 1.02, rel=1e-12)
 
 
 def test_weights_of_many_instances():
-    errors = Errors.draw(0.0, 3, np.random.default_rng(1))
+    errors = Errors.draw(0.0, 0.0, 3, np.random.default_rng(1))
     assert weights(16, errors).shape == (3, CODES)
     assert weights(16, errors)[:, 0] == pytest.approx([128] * 3)
 
@@ -166,7 +279,7 @@ def test_instances_take_the_buffer_samples_in_turn():
 
 
 def test_buffer_curves_must_match_the_instances():
-    errors = Errors.draw(0.0, 3, np.random.default_rng(1))
+    errors = Errors.draw(0.0, 0.0, 3, np.random.default_rng(1))
     with pytest.raises(ValueError):
         levels(Parameters(), errors=errors, buffers=[Curve.constant(0.0)] * 2)
 
@@ -242,6 +355,30 @@ def test_currents_of_cells():
         read_currents(CASES / "cells.txt", 4)
     with pytest.raises(ValueError):
         read_currents(CASES / "cells_reversed.txt", 3)
+
+
+def test_divider_shares():
+    shares = read_divider_shares(CASES / "dividers.txt", 2)
+    assert shares[0] == pytest.approx(np.array([17, 1, 2, 4, 8, 16, 16]) / 64, rel=1e-6)
+    # the second divider's group of 1 carries 10 % more than the rest
+    assert shares[1] == pytest.approx(np.array([17, 1.1, 2, 4, 8, 16, 16]) / 64.1, rel=1e-6)
+    with pytest.raises(ValueError):
+        read_divider_shares(CASES / "dividers.txt", 3)
+    with pytest.raises(ValueError):
+        read_divider_shares(CASES / "dividers_reversed.txt", 2)
+
+
+@pytest.mark.parametrize("sigma", [0.005, 0.02])
+def test_sigma_of_divider_recovers_a_drawn_sigma(sigma):
+    shares_of_devices = 1 + sigma * np.random.default_rng(3).standard_normal((400, 64))
+    edges = np.cumsum((0,) + DIVIDER_PARTS)
+    parts = np.stack([shares_of_devices[:, low:high].sum(axis=1) for low, high in zip(edges[:-1], edges[1:])], axis=1)
+    shares = parts / shares_of_devices.sum(axis=1, keepdims=True)
+    assert sigma_of_divider(shares) == pytest.approx(sigma, rel=0.05)
+    # a shift common to every divider is not mismatch
+    assert sigma_of_divider(shares * [1.01, 1, 1, 1, 1, 1, 0.99]) == pytest.approx(sigma, rel=0.05)
+    with pytest.raises(ValueError):
+        sigma_of_divider(shares[:1])
 
 
 def test_buffer_samples():
