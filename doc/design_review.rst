@@ -298,8 +298,10 @@ Review of the built specification
 
 "Design review of the LOUD plan", in its section "Review of the built specification, and of the plan for
 the gain trim and the 20 MHz step", found the faults below in commit 5e93948 and its clean-clone CI
-run. The rows keep that review's numbers. Its findings 27 to 35 concern the reference bank's
-layout, the gain trim and the 20 MHz step, and are answered with that work.
+run. The rows keep that review's numbers, so rows 30, 31 and 33 below are that review's findings
+and not the rows of the same numbers in the section above. Its findings 27 to 35 concern the
+reference bank's layout, the gain trim and the 20 MHz step, and are answered with that work;
+findings 30, 31 and 33 came with the gain trim and stand in the table.
 
 .. list-table::
    :header-rows: 1
@@ -346,3 +348,34 @@ layout, the gain trim and the 20 MHz step, and are answered with that work.
        the crossover and the gain margin.
      - vtoi_tail_margin (at least 100 mV at every corner), vtoi_stability, span and
        span_mismatch in the CI run of commit d83b2b1; the note "miller_amp's tail at ss_cold".
+   * - 30
+     - The gain trim's range rested on fractions that the plan let drift.
+     - Any monotonic step between 0.1 % and 0.3 % was allowed, and a uniform 0.19 % step gives
+       2.85 % of range against the row's 3 %.
+     - The fractions come from two unit sources into a divider of 64 identical devices, each 1/32
+       of a unit, so their ratio to a unit tracks over corners; the range row stays at 3 % either
+       side.
+     - gain_trim_range (3.230 % at ss_cold, the least of the three corners) and gain_trim_steps
+       (0.183 % to 0.258 % over the corners and 15 mismatch samples) in the CI run of commit
+       e2cf54f; the model's gain term in the note "Model of errors and noise".
+   * - 31
+     - Trim trials as transients could not fit CI.
+     - A change of gtrim moves vbp_array with a 7 us time constant, and 15 runs of about 10
+       transient trials each exceed the budget.
+     - Every trim trial is a DC solution: the gain trials from one .dc sweep of the gain register
+       at codes 0 and 255, the start trials from one .dc sweep of the trim register. One transient
+       gtrim step at tt, run outside CI, gives the wait for the procedure.
+     - span_trimmed (at most 0.316 LSB, ff_hot sample 5) and start_trimmed (at most 0.248 LSB,
+       ff_hot sample 2) in the CI run of commit e2cf54f; the gtrim step of 29.1 mV, within
+       0.01 LSB after 51.4 us, in the document "Trim procedure" (Waiting times).
+   * - 33
+     - The unit's cascode margin was thin at ff, 85 C, 1.71 V.
+     - At the top code with trim 31 the cascode had 45 to 65 mV; vcp came from a standard-Vt
+       diode that did not track the low-Vt cascode, and g = 0 raises the top to 0.97 V.
+     - vcp from a low-Vt replica of the unit cascode under a drop of 10.4 Iu R, so the unit source
+       sits near 0.41 V at every corner.
+     - unit_cascode_margin (166.3 mV at ss_cold, the least of the three corners) in the CI run of
+       commit e2cf54f; the crossing at ff, 85 C, 1.71 V run once outside CI: 121 mV on the
+       cascode and 126 mV on the source (the note "vcp re-split"). The re-split left vcp slow
+       after a retrace, which now sets the worst settling figure (the note "vcp kicked by the
+       retrace: the start of the second ramp").

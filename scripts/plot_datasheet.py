@@ -4,6 +4,7 @@
     plot_datasheet.py linearity SPEC_FOLDER OUTPUT.png
     plot_datasheet.py noise SPEC_FOLDER OUTPUT.png
     plot_datasheet.py trim SPEC_FOLDER OUTPUT.png
+    plot_datasheet.py gain SPEC_FOLDER OUTPUT.png
     plot_datasheet.py yield SPEC_FOLDER OUTPUT.png
 
 SPEC_FOLDER is build/signoff/loud/spec of a run.
@@ -65,11 +66,13 @@ def noise(spec, output):
 def trim(spec, output):
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner in CORNERS:
-        table = read_table(spec / "trim" / f"{corner}_temp_{TRIM_TEMP}_sample_1" / "trim_levels.txt", 3)
-        search = table[table[:, 0] == TRIM_TEMP]
-        if not np.array_equal(search[:, 1], np.arange(32)):
-            raise ValueError(f"{corner}: the trim levels at {TRIM_TEMP} C are not codes 0 to 31")
-        axis.plot(search[:, 1], search[:, 2] * 1e3, ".-", lw=0.8, ms=4, color=COLOURS[corner], label=corner)
+        # columns: stage, temperature, gain code, trim code, code, level; stage 2 is the start sweep
+        table = read_table(spec / "trim" / f"{corner}_temp_{TRIM_TEMP}_sample_1" / "trim_levels.txt", 6)
+        search = table[(table[:, 0] == 2) & (table[:, 1] == TRIM_TEMP)]
+        if not np.array_equal(search[:, 3], np.arange(32)):
+            raise ValueError(f"{corner}: the start sweep at {TRIM_TEMP} C is not trim codes 0 to 31")
+        axis.plot(search[:, 3], search[:, 5] * 1e3, ".-", lw=0.8, ms=4, color=COLOURS[corner],
+                  label=f"{corner}, gain code {search[0, 2]:.0f}")
     codes = np.arange(32)
     axis.plot(codes, (112 + codes) * 0.6 / 255 * 1e3, lw=0.6, ls="--", color="grey", label="(112 + t) Vref / 255")
     axis.axhspan((START_TARGET - LSB) * 1e3, (START_TARGET + LSB) * 1e3, color="tab:orange", alpha=0.2,
@@ -77,6 +80,23 @@ def trim(spec, output):
     axis.set_xlabel("trim code")
     axis.set_ylabel("start at 27 C (mV)")
     axis.set_title("ramp start against trim code, mismatch sample 1")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    save(figure, output)
+
+
+def gain(spec, output):
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    codes = np.arange(32)
+    for corner in CORNERS:
+        table = read_table(spec / "gain" / corner / "gain_levels.txt", 4)
+        if not np.array_equal(table[:, 0], codes):
+            raise ValueError(f"{corner}: the gain levels are not codes 0 to 31")
+        axis.plot(table[:, 0], table[:, 3] * 1e3, ".-", lw=0.8, ms=4, color=COLOURS[corner], label=corner)
+    axis.plot(codes, 0.6 * 480 / (465 + codes) * 1e3, lw=0.6, ls="--", color="grey", label="480 Vref / (465 + g)")
+    axis.set_xlabel("gain trim code g")
+    axis.set_ylabel("span (mV)")
+    axis.set_title("span against gain trim code, codes 0 to 255 at the far end")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     save(figure, output)
@@ -125,7 +145,7 @@ def save(figure, output):
     plt.close(figure)
 
 
-PLOTS = {"linearity": linearity, "noise": noise, "trim": trim, "yield": model_yield}
+PLOTS = {"linearity": linearity, "noise": noise, "trim": trim, "gain": gain, "yield": model_yield}
 
 
 def main():

@@ -1,6 +1,6 @@
 # LOUD
 
-LOUD is the ramp generator of the single-slope column converters in a capsule-endoscope image sensor, on SKY130. It produces an 8-bit staircase from 300 mV to 900 mV at 10 MHz, one step on each rising clock edge, and drives 320 column comparators, modelled as 8 pF in a four-section RC ladder of 400 ohm. Every step settles at the far end of that ladder within half an LSB (1.18 mV) in 60 ns. The start of the ramp has a 5-bit production trim.
+LOUD is the ramp generator of the single-slope column converters in a capsule-endoscope image sensor, on SKY130. It produces an 8-bit staircase from 300 mV to 900 mV at 10 MHz, one step on each rising clock edge, and drives 320 column comparators, modelled as 8 pF in a four-section RC ladder of 400 ohm. Every step settles at the far end of that ladder within half an LSB (1.18 mV) in 60 ns. The start of the ramp and its span each have a 5-bit production trim.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the logic is SystemVerilog. The current-source array is drawn in Magic, and every bench of the whole circuit simulates its extracted netlist. The whole ramp runs in ngspice on transistors, with the logic in Icarus through d_cosim.
 
@@ -12,9 +12,10 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
   +--v-----------+  100 kohm |  unit_array                     |  out_dac   +-------------+  out   +------------------+
   | vtoi         |--/\/\/--->|  255 ramp units                 |----------->| ramp_buffer |------->| column load      |
   | miller_amp   |           |  112 fixed units                |     |      | folded      |        | 4 x (100 ohm,    |
-  | 15 ref units |           |  31 trim units (1,2,4,8,16)     |    RL      | cascode,    |        |      2 pF)       |
-  | R_bias       |           |  2 spare                        |  17 segs   | unity gain  |        | far end          |
-  | fixed bias   |           +-----^----------------------^----+     |      +------^------+        +------------------+
+  | 14 ref units |           |  31 trim units (1,2,4,8,16)     |    RL      | cascode,    |        |      2 pF)       |
+  | gain_trim    |           |  2 spare                        |  17 segs   | unity gain  |        | far end          |
+  | R_bias       |           +-----^----------------------^----+     |      +------^------+        +------------------+
+  | fixed bias   |<-- gtrim[4:0]     |                      |
   +------+-------+                 | unit_on[254:0]       | trim[4:0]  vss         | fixed bias
          +--------------------------------------------------------------------------+
   clk, rst_n, run --> loud_logic --> unit_on[254:0], code[7:0] (Gray)
@@ -23,26 +24,26 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit d83b2b1 with an empty HOME, from 23:26 UTC on 2026-12-24 to 00:05 UTC on 2026-12-25 (38.3 minutes on 8 cores and 177.4 CPU-minutes, call it the CI run). signoff/unit_array.toml ended SIGNOFF PASS. signoff/loud.toml ended SIGNOFF OPEN, because the project's own row trim_gmin is not met and stands on the pending list; every row of the specification was met.
+The figures below come from `.ci/run` on a clean clone of commit e2cf54f with an empty HOME, from 06:25 UTC to 07:41 UTC on 2026-12-25 (76.1 minutes on 8 cores and 282.0 CPU-minutes, call it the CI run). signoff/unit_array.toml ended SIGNOFF PASS. signoff/loud.toml ended SIGNOFF OPEN, because the project's own row trim_gmin is not met and stands on the pending list; every row of the specification and every other row of the project's own was met. Scratch transients of the whole circuit, up to two at a time, ran on the same machine from 07:14 to 07:36 UTC, during the run's faults check.
 
 Every whole-circuit figure is on the extracted array (capacitance only) with the other blocks as schematics with estimated wire loads outside the array; signoff labels such a mixed netlist "schematic". The array's rows are on its extraction with resistance. Where a row has mismatch samples, the tt column gives the worst of its samples at tt. The static rows (inl, dnl, span and their mismatch rows) read one .dc sweep of the whole circuit over its 256 codes.
 
 | Row | Limit | tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
-| inl | at most 0.5 LSB | 0.0075 | 0.0103, ss_cold | extracted array | met |
-| inl_mismatch | at most 0.5 LSB | 0.148 | 0.148, tt sample 1 | extracted array | met |
-| dnl | at most 0.25 LSB | 0.00016 | 0.00026, ss_cold | extracted array | met |
-| dnl_mismatch | at most 0.25 LSB | 0.0240 | 0.0240, tt sample 5 | extracted array | met |
-| span | 582 to 618 mV | 599.67 | 599.57, ff_hot | extracted array | met |
-| span_mismatch (the project's own) | 582 to 618 mV | 597.15 to 601.66 | 597.15, tt sample 1 | extracted array | met |
-| settling | at most 0.5 LSB | 0.0338 | 0.0509, ss_cold | extracted array | met |
-| ramp_typical | at most 0.5 LSB | 0.0080 | 0.0080, tt | extracted array | met |
-| ramp_corners | at most 0.5 LSB | 0.0080 | 0.0233, ss_cold | extracted array | met |
-| power | at most 2.2 mW | 1.623 | 1.623, tt only | extracted array | met |
-| start_trimmed | at most 1 LSB | 0.267 | 0.304, ff_hot sample 4 | extracted array | met |
-| start_drift (stretch) | at most 2 LSB | 0.032 | 0.042, ff_hot sample 2 | extracted array | met |
-| noise (.noise estimate) | at most 0.47 mV | 0.123 | 0.133, ff_hot | extracted array | met |
-| vtoi_stability | at least 45 deg | 76.8 | 72.2, ss_cold | extracted array | met |
+| inl | at most 0.5 LSB | 0.0131 | 0.0197, ff_hot | extracted array | met |
+| inl_mismatch | at most 0.5 LSB | 0.149 | 0.149, tt sample 3 | extracted array | met |
+| dnl | at most 0.25 LSB | 0.00026 | 0.00035, ff_hot | extracted array | met |
+| dnl_mismatch | at most 0.25 LSB | 0.0256 | 0.0256, tt sample 7 | extracted array | met |
+| span | 582 to 618 mV | 599.55 | 599.32, ff_hot | extracted array | met |
+| span_mismatch (the project's own) | 582 to 618 mV | 597.29 to 604.97 | 604.97, tt sample 8 | extracted array | met |
+| settling | at most 0.5 LSB | 0.197 | 0.318, ff_hot | extracted array | met |
+| ramp_typical | at most 0.5 LSB | 0.0079 | 0.0079, tt | extracted array | met |
+| ramp_corners | at most 0.5 LSB | 0.0079 | 0.0232, ss_cold | extracted array | met |
+| power | at most 2.2 mW | 1.628 | 1.628, tt only | extracted array | met |
+| start_trimmed | at most 1 LSB | 0.228 | 0.248, ff_hot sample 2 | extracted array | met |
+| start_drift (stretch) | at most 2 LSB | 0.044 | 0.048, ss_cold sample 3 | extracted array | met |
+| noise (.noise estimate) | at most 0.47 mV | 0.124 | 0.133, ff_hot | extracted array | met |
+| vtoi_stability | at least 45 deg | 80.8 | 77.1, ss_cold | extracted array | met |
 | buffer_stability | at least 45 deg | 62.7 | 59.8, ff_hot | extracted array | met |
 | startup | at most 1 % | 0.046 | 0.065, ff_hot | extracted array | met |
 | model_agreement | at most 0.2 LSB | 0.00008 | tt only | model against the extracted array | met |
@@ -53,7 +54,11 @@ Every whole-circuit figure is on the extracted array (capacitance only) with the
 | flow_setup_slack | at least 0 ns | 8.31 | 8.31, slow Liberty | routed logic | met |
 | flow_hold_slack | at least 0 ns | 0.093 | 0.093, fast Liberty | routed logic | met |
 | vtoi_tail_margin (the project's own) | at least 100 mV | 439.8 | 266.2, ss_cold | extracted array | met |
-| array_inl | at most 0.5 LSB | 0.0120 | 0.0146, ss_cold | array with resistance | met |
+| unit_cascode_margin (the project's own) | at least 100 mV | 242.4 | 166.3, ss_cold | vtoi and one unit cell | met |
+| gain_trim_range (the project's own) | at least 3 % either side | 3.235 | 3.230, ss_cold | extracted array | met |
+| gain_trim_steps (the project's own) | every step 0.1 % to 0.3 %, monotonic | 0.186 to 0.255 | 0.258, ss_cold sample 5 (smallest 0.183, ss_cold sample 4) | extracted array | met |
+| span_trimmed (the project's own) | at most 0.5 LSB from 600 mV | 0.257 | 0.316, ff_hot sample 5 | extracted array | met |
+| array_inl | at most 0.5 LSB | 0.0176 | 0.0238, ff_hot | array with resistance | met |
 | array_gradient_x (the project's own) | at most 0.1 LSB | 0.0073 | corner-free | array with resistance | met |
 | array_gradient_y (the project's own) | at most 0.1 LSB | 0.0054 | corner-free | array with resistance | met |
 | array_coupling (the project's own) | at most 2.5 fF | 1.54 | corner-free | array with resistance | met |
@@ -62,25 +67,28 @@ Each .dc bench prints gmin_points, the points of its sweep that fell into gmin s
 
 | Row | Sweep | tt | Worst, where | Status |
 |---|---|---|---|---|
-| static_gmin, static_gmin_mismatch | 256 codes | 2 | 2 at tt, ff_hot and every sample | met |
+| static_gmin, static_gmin_mismatch | 256 codes | 2 | 2 at tt and ff_hot and every sample; 1 at ss_cold | met |
 | ramp_gmin | 256 codes | 2 | 2, tt and ff_hot | met |
 | model_gmin | 256 codes | 2 | tt only | met |
-| trim_gmin | 32 trim codes at code 0 | 3 to 7 | 11, ss_cold sample 3; 8 of 15 runs above 4 | not met, pending |
+| gain_gmin | the gain register up at code 0, the code up to 255, the register down, 753 points | 2 to 3 | 3, tt sample 1 | met |
+| trim_gain_gmin | the same sweep in the trim bench | 2 to 3 | 4, ss_cold sample 4 | met |
+| trim_gmin | 32 trim codes at code 0 | 3 to 6 | 11, ss_cold sample 5; 12 of 15 runs above 4 | not met, pending |
 | trim_drift_gmin | 0 C to 85 C in 18 points | 2 | 2 in every run | met |
-| array_gmin | 33 codes | 3 | 3, tt | met |
+| array_gmin | 33 codes | 0 | 1, ss_cold and ff_hot | met |
 
 The operating point always needs gmin stepping, and so does the point after it, because ngspice's sweep has not yet written its newest state vector there (the note "Static code sweep: gmin stepping at every code"). The trim sweep's other points fall where a trim pin moves while ramp_buffer sits at the bottom of its range; with an ideal buffer, or at code 128, the same sweep needs only the first points (the note "Trim sweep: gmin stepping at the trim pins' steps").
 
-The array's DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 3,200 devices and 266 ports. The four planted faults were caught in the CI run:
+The array's DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 3,200 devices and 266 ports. The five planted faults were caught in the CI run:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| miller_cap_wrong_node | miller_amp's compensation on the mirror's diode node | vtoi_stability, -132.9 deg at tt |
+| miller_cap_wrong_node | miller_amp's compensation on the mirror's diode node | vtoi_stability, -124.7 deg at tt |
 | site_rows_in_order | the ramp rows of the array filled in row order | array_gradient_y, 0.318 LSB |
+| gtrim_bits_swapped | gtrim0 and gtrim1 exchanged at loud_ramp's vtoi instance | gain_trim_steps, a rise of 0.214 % to 0.224 % in every one of its 15 runs |
 | miller_input_well_on_vdd | the well of one miller_amp input device on vdd; it moves the model's loop offset from -0.275 mV to +122.2 mV, after which the model bench stops with levels beyond its curve's 1.0 V (`signoff sim signoff/loud.toml model --corner tt` on a copy of commit d83b2b1 with the patch applied, outside CI) | startup, 14.7 % to 27.3 % against 0.046 % to 0.065 % |
 | hold_one_clock_short | the hold after run falls one clock short | logic_bench, 10,171 failures |
 
-The power at tt is 1.481 mW of analog supply over the full ramp and 0.142 mW for the logic. The logic's figure is OpenSTA's report_power on the synthesised netlist with the kit's typical Liberty and the switching activity of an RTL run through the ramp bench's own sequence, without clock tree or wires. The flow bench gives 0.226 mW for the routed logic with its clock tree and extracted wires and the same activity. With that figure the total would be 1.707 mW, 0.084 mW more and still 0.49 mW inside the limit; the power row keeps the synthesis figure because benches share no results. The retrace settles within half an LSB of the start in 180 ns at tt, 175 ns at ff_hot and 219 ns at ss_cold, inside the four-clock hold of 400 ns. Settling is judged as the worst error from 60 ns after each edge to the next edge, over the whole first ramp and 20 steps of a second one. Noise is a .noise estimate of the circuit held at code 128, because ngspice has no periodic noise analysis. The buffer's offset moves by at most 0.191 mV over the range in the eight static samples of the CI run, within the 0.10 LSB that the INL budget gives it (the note "ramp_buffer offset change across the range").
+The power at tt is 1.486 mW of analog supply over the full ramp and 0.142 mW for the logic. The logic's figure is OpenSTA's report_power on the synthesised netlist with the kit's typical Liberty and the switching activity of an RTL run through the ramp bench's own sequence, without clock tree or wires. The flow bench gives 0.226 mW for the routed logic with its clock tree and extracted wires and the same activity. With that figure the total would be 1.712 mW, 0.084 mW more and still 0.49 mW inside the limit; the power row keeps the synthesis figure because benches share no results. The retrace settles within half an LSB of the start in 178 ns at tt, 185 ns at ff_hot and 218 ns at ss_cold, inside the four-clock hold of 400 ns, but it leaves a tail: all 255 unit cascodes switching off at once pull vcp down by about 19 mV, and vcp, since its re-split the gate of a replica that carries two unit currents, returns over about 2 us, so the start of the second ramp lies 0.22 LSB (tt) to 0.34 LSB (ff_hot) above its static level 200 ns after the retrace. That tail is the worst settling figure at every corner (code 0 at tt and ff_hot, code 1 at ss_cold), against 0.05 LSB before the re-split; it is still inside the row, and the fix, a lower-impedance vcp, goes with the retrace and the hold of the 20 MHz step (the note "vcp kicked by the retrace: the start of the second ramp"). Settling is judged as the worst error from 60 ns after each edge to the next edge, over the whole first ramp and 20 steps of a second one. Noise is a .noise estimate of the circuit held at code 128, because ngspice has no periodic noise analysis. The buffer's offset moves by at most 0.275 mV over the range in the eight static samples of the CI run (tt sample 3; 0.153 mV next, sample 5), above the 0.10 LSB (0.235 mV) that the INL budget gives it in that one sample, whose INL of 0.149 LSB is the worst of the eight and inside the row (the note "ramp_buffer offset change across the range"). In the CI run of commit d83b2b1 the largest was 0.191 mV; why sample 3 moved was not traced.
 
 ![far end of the ramp at tt](doc/plots/ramp_far_end.png)
 
@@ -96,11 +104,11 @@ signoff/unit_array.toml judges the array alone, extracted with resistance: DRC i
 
 ## The unit-element ratio
 
-Every unit current is a copy of a reference current that the V-to-I generator forces through one res_high_po segment, and the load is 17 such segments in parallel. The reference device is 15 unit sources in parallel, so the output of code n with start trim t is
+Every unit current is a copy of a reference current that the V-to-I generator forces through one res_high_po segment, and the load is 17 such segments in parallel. The reference device is 14 unit sources in parallel and (17 + g)/32 of a unit from the gain trim, so the output of code n with start trim t and gain trim g is
 
-    V(n, t) = (112 + t + n) * Vref / 255
+    V(n, t, g) = (112 + t + n) * Vref * 480 / (255 * (465 + g))
 
-because 15 * 17 = 255. The span is Vref to first order, whatever the sheet resistance, the temperature or the transistor corner. This ratio of unit elements is what sets LOUD apart from a ramp trimmed for span: only the start needs a trim.
+which is (112 + t + n) * Vref / 255 at the nominal g = 15, because 15 * 17 = 255. The span is Vref to first order, whatever the sheet resistance, the temperature or the transistor corner. The gain trim's fractions come from two unit sources into a divider of 64 identical devices, each 1/32 of a unit, so their ratio to a unit tracks as well; 17 of them feed the reference always, groups of 1, 2, 4, 8 and 16 are steered into the reference or to vss by gtrim[4:0], and the rest go to vss (the note "Gain trim: the steering switch and the .dc steps of gtrim"). The gain trim covers 3.2 % either side of the nominal span, the spread that a sensor maker calibrates in production.
 
 ## Operation
 
@@ -116,11 +124,12 @@ While run is low the logic holds code 0 and the output rests at the start level.
 | rst_n | input | asynchronous reset, low active |
 | run | input | synchronous to clk, high while a ramp runs |
 | trim[4:0] | input | start trim, 16 nominal, one LSB a code |
+| gtrim[4:0] | input | gain trim, 15 nominal, about 0.21 % of the span a code, the span falling as the code rises |
 | code[7:0] | output | Gray-coded count, from the same register stage as unit_on |
 
 unit_on[k] is high exactly when the count is above k. The array's placement alone maps k to a physical site. code[7:0] is Gray coded straight from its own flops, because each column memory latches it at its own comparator's instant, and a binary carry could leave a memory far from either neighbouring code.
 
-The start is trimmed once at final test by a successive approximation on trim[4:0] at 27 C, written out for a production tester in the document "Start trim procedure". The datasheet, "LOUD ramp generator", gives the pins, the operating conditions, every row with its worst figure and the main curves.
+The gain and then the start are trimmed once at final test by successive approximations on gtrim[4:0] and trim[4:0] at 27 C, written out for a production tester in the document "Trim procedure". The datasheet, "LOUD ramp generator", gives the pins, the operating conditions, every row with its worst figure and the main curves.
 
 ## Logic
 
@@ -136,7 +145,7 @@ The flow's set-up and the traps met on the way are in the note "Logic through th
 
 ## Model
 
-loud/model.py models the far-end level of every code as the transfer function above with each unit's current error, the units' output resistance, the load's voltage coefficient, the reference loop's offset and the buffer's offset and gain against the level, and the output noise as the sum of its parts. The model bench takes every parameter from block simulations that it runs itself at the corner on the kit's devices and the extracted array, runs its own static sweep of the whole circuit without mismatch, and prints the agreement of the two INLs over every code and the yield of 1000 instances with unit and buffer mismatch. How each parameter is extracted is in the note "Model of errors and noise".
+loud/model.py models the far-end level of every code as the transfer function above with each unit's current error, the units' output resistance, the load's voltage coefficient, the reference loop's offset and the buffer's offset and gain against the level, and the output noise as the sum of its parts. It also holds the gain trim's term and the errors of its two sources and 64 divider devices, whose sigma the bench measures on 32 gain_trim blocks of a mismatch sample, and predicts the gain trim's range and steps. The model bench takes every parameter from block simulations that it runs itself at the corner on the kit's devices and the extracted array, runs its own static sweep of the whole circuit without mismatch, and prints the agreement of the two INLs over every code and the yield of 1000 instances with unit and buffer mismatch. How each parameter is extracted is in the note "Model of errors and noise".
 
 ## Set-up and use
 
@@ -151,7 +160,7 @@ Both install the Python packages of requirements.txt, build the logic from sourc
 
 Every row of the specification has its bench in signoff/loud.toml. Every analog bench there runs the whole circuit: loud_ramp with its column load, vref through 100 ohm, the code and trim pins through a real source impedance, and the extracted array. The logic, reset and flow benches run the logic alone, and signoff/unit_array.toml holds the array's own benches.
 
-Static levels are DC solutions. The static bench is one .dc sweep of a code source over the 256 codes, the ramp bench takes the settled level of each code from the same sweep, the model bench compares its model with such a sweep, the trim bench solves every trial as a point of a .dc sweep of the trim register, and the array bench sweeps its 33 codes. The kit runs in ngspice's HSPICE-compatible mode, in which a .dc sweep solves every point afresh; each of these decks therefore holds one adc_bridge that nothing reads, which makes every point start by Newton from the point before, and sets maxord to 1. The .dc levels agree with a separate `.op` at codes 0, 127, 128 and 255 to the printed digit (the note "Static code sweep: gmin stepping at every code").
+Static levels are DC solutions. The static bench is one .dc sweep of a code source over the 256 codes, the ramp bench takes the settled level of each code from the same sweep, the model bench compares its model with such a sweep, the gain bench takes the gain register over its 32 codes at code 0, the code up to 255 one code a point, and the register back over its codes at code 255, all in one .dc sweep, the trim bench reads its gain trials from the same sweep and its start trials from a .dc sweep of the trim register, and the array bench sweeps its 33 codes. The gain register moves the one pin that changes between two codes in eighth steps, because whole steps of a gtrim pin fell into gmin stepping at a third of the codes, and one sweep in place of one at each code leaves only its operating point and the point after it in gmin stepping (the note "Gain trim: the steering switch and the .dc steps of gtrim"). The cell bench holds one unit at the top code with trim 31 and gain code 0 on vtoi's own vbp_array and vcp and prints the margins of its source and cascode (the note "vcp re-split"). The kit runs in ngspice's HSPICE-compatible mode, in which a .dc sweep solves every point afresh; each of these decks therefore holds one adc_bridge that nothing reads, which makes every point start by Newton from the point before, and sets maxord to 1. The .dc levels agree with a separate `.op` at codes 0, 127, 128 and 255 to the printed digit (the note "Static code sweep: gmin stepping at every code").
 
 The ramp is one transient from reset through the retrace, the hold and 20 steps of a second ramp, with the logic in Icarus through d_cosim. Its clock is an XSPICE d_osc that feeds the logic directly, with no analog clock node, so the transient takes about 50 time points a clock (the note "Ramp bench: a digital clock"). Every bench is bounded by counts of points and iterations, and its minutes key is at least three times its CPU in the CI run.
 
@@ -159,24 +168,26 @@ Runs and times of every bench in the CI run, from `python3 scripts/bench_times.p
 
 | Bench | Runs | CPU-minutes, printed | Wall minutes, all runs | Longest run, wall minutes |
 |---|---|---|---|---|
-| loud flow | 1 | 3.6 | 2.7 | 2.7 |
+| loud cell | 3 | - | 0.3 | 0.1 |
+| loud flow | 1 | 2.8 | 1.9 | 1.9 |
+| loud gain | 18 | 36.9 | 37.3 | 2.5 |
 | loud logic | 1 | - | 0.0 | 0.0 |
-| loud model | 1 | 3.8 | 2.5 | 2.5 |
-| loud noise | 3 | - | 14.6 | 5.2 |
-| loud ramp | 3 | 59.1 | 56.3 | 19.6 |
-| loud reset | 1 | - | 2.7 | 2.7 |
-| loud stab_buffer | 3 | - | 7.2 | 2.4 |
-| loud stab_vtoi | 3 | - | 7.8 | 2.7 |
-| loud startup | 3 | - | 4.1 | 1.4 |
-| loud static | 11 | 13.6 | 13.9 | 1.6 |
-| loud trim | 15 | 34.3 | 35.0 | 3.7 |
-| loud vtoi | 3 | - | 0.9 | 0.4 |
-| unit_array array | 3 | 3.8 | 7.1 | 3.2 |
-| unit_array array_map | 1 | - | 0.6 | 0.6 |
+| loud model | 1 | 5.5 | 4.1 | 4.1 |
+| loud noise | 3 | - | 6.2 | 2.1 |
+| loud ramp | 3 | 66.3 | 68.1 | 22.8 |
+| loud reset | 1 | - | 1.9 | 1.9 |
+| loud stab_buffer | 3 | - | 5.4 | 1.9 |
+| loud stab_vtoi | 3 | - | 5.1 | 1.8 |
+| loud startup | 3 | - | 3.4 | 1.2 |
+| loud static | 11 | 17.2 | 19.3 | 2.9 |
+| loud trim | 15 | 73.7 | 74.4 | 6.3 |
+| loud vtoi | 3 | - | 0.5 | 0.2 |
+| unit_array array | 3 | 3.6 | 6.5 | 2.7 |
+| unit_array array_map | 1 | - | 1.2 | 1.2 |
 
-The command benches printed 118.2 CPU-minutes in all.
+The command benches printed 206.0 CPU-minutes in all.
 
-`.ci/run` prints the CPU of `make test` and of every process that it ran at its end (scripts/cpu_total.py): 177.4 CPU-minutes in 38.3 minutes of wall time in the CI run. The whole circuit's spec check took 1868 s and its faults 416 s; the array's configuration ran beside it with one job and ended first. Each whole-circuit simulation holds about 1.8 GB, so signoff runs the whole circuit with five jobs. The ramp and the model start first, in the order of the locked rows, and the ramp's three runs (about 19 minutes of wall time each) set the length of the spec check. The CPU total is over the 150 CPU-minutes that "LOUD architecture" (Simulation cost) sets before the gain trim and the 20 MHz step, and the wall time over the specification's aim of 30 minutes; both stand in the ci_time row of the pending list. The trim sweep's points in gmin stepping are its main cost: a trim run that needed 11 took 3.66 CPU-minutes, one that needed 3 took 1.17.
+`.ci/run` prints the CPU of `make test` and of every process that it ran at its end (scripts/cpu_total.py): 282.0 CPU-minutes in 76.1 minutes of wall time in the CI run. The whole circuit's spec check took 2788 s and its faults 1762 s; the array's configuration ran beside it with one job and ended first. Each whole-circuit simulation holds about 1.8 GB, so signoff runs the whole circuit with five jobs. The ramp and the model start first, in the order of the locked rows, and the ramp's three runs (about 23 minutes of wall time each) and the trim bench's fifteen set the length of the spec check. The planted fault gtrim_bits_swapped simulates gain_trim_steps alone, the gain bench's 15 mismatch runs, which the process list showed running one at a time, about 29 minutes, which sets the length of the faults check. Against the CI run of commit d83b2b1 (38.3 minutes, 177.4 CPU-minutes) the gain trim added the gain bench (36.9 CPU-minutes, and by its 15 runs about 30 more in its fault), the trim bench's gain sweep (the trim bench went from 34.3 to 73.7 CPU-minutes), the cell bench and the model's gain term. The CPU total is over the 220 CPU-minutes that "LOUD architecture" (Simulation cost) allows with both the gain trim and the 20 MHz step, so that a 2-core machine ends CI within 120 minutes, before the 20 MHz step is built, and the wall time is over its 45 minutes on 8 cores and the specification's aim of 30; both stand in the ci_time row of the pending list.
 
 ## Layout of the repository
 
