@@ -14,7 +14,7 @@ import numpy as np
 
 from loud import CODES
 from loud import dcreduce
-from loud.decks import KEEP_NEWTON, ROOT, TRIM_NOMINAL, port_lines, simulate, sweep_effort
+from loud.decks import CODE_DRIVE, KEEP_NEWTON, ROOT, TRIM_NOMINAL, port_lines, simulate, sweep_effort
 from loud.linearity import endpoint_fit, worst
 from loud.sitemap import NetlistError, bowl, coupling, linear_gradient, net_coupling, read_netlist, site_map, worst_inl
 from loud.waves import figure, read_vectors
@@ -32,14 +32,12 @@ def array_circuit(header, netlist, unit_cell_defined):
     # the netlist carries unit_cell when unit_cell is a listed cell, and the reference units need it
     unit_cell = "" if unit_cell_defined else f".include {ROOT}/cells/unit_cell.spice"
     register_wires = "\n".join(f"cwire_unit{k} unit_on{k} 0 20f" for k in range(CODES - 1))
-    units = " ".join(f"unit_on{k}" for k in range(CODES - 1))
     return f"""* supply
 .include {header}
 .include {netlist}
 {unit_cell}
 .include {ROOT}/cells/matched_resistors.spice
 .include {ROOT}/benches/parts/array_bias.spice
-.include {ROOT}/benches/parts/code_drive.spice
 
 vsupply vdd 0 {{vdd}}
 
@@ -64,7 +62,7 @@ vunused unused 0 0
 * codes 0, 8, ..., 248 and 255
 vstep step 0 0
 bcode code 0 v = min(8 * v(step), {CODES - 1})
-xdrive code {units} code_drive
+{CODE_DRIVE}
 """
 
 

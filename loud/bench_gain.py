@@ -6,16 +6,14 @@ point and takes the register back at code 255, at the corner's own
 temperature.
 """
 
-import os
 import resource
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from loud import gain
-from loud.bench_trim import StartBench, gain_deck
-from loud.decks import TRIM_NOMINAL, active_netlist, total_iterations
+from loud.bench_trim import StartBench, gain_deck, start_run
+from loud.decks import TRIM_NOMINAL, total_iterations
 from loud.gain import GAIN_CODES
 from loud.session import Session, SessionError
 from loud.waves import figure
@@ -27,10 +25,7 @@ def write_deck(folder, header, netlist):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], active_netlist(folder))
-    print(f"corner {os.environ.get('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}, "
-          f"temperature {os.environ.get('SIGNOFF_TEMP')} C", file=sys.stderr)
+    folder, deck = start_run(write_deck, "temperature {} C")
 
     try:
         with Session(deck) as session:

@@ -122,49 +122,40 @@ def mismatch_header(header, folder, seed=MISMATCH_SEED):
     return copy
 
 
-def mismatch_deck(header, netlist, cells=MISMATCH_CELLS):
-    lines = [f"vmeter{k} level out{k} 0\nxcell{k} vdd 0 vbp_array vcp out{k} 0 vdd unit_cell" for k in range(cells)]
-    meters = " ".join(f"i(vmeter{k})" for k in range(cells))
-    return f"""LOUD model block: a fixed-seed mismatch sample of {cells} unit cells on vtoi's lines
+def sample_deck(title, header, netlist, body, analysis, output, meters, keep_newton=False):
+    """A fixed-seed mismatch sample of copies of a block on vtoi's lines: one .dc, its meters written to output."""
+    newton = f"{KEEP_NEWTON}\n" if keep_newton else "\n"
+    return f"""LOUD model block: {title}
 {preamble(header, netlist)}
 xresistors rbias rload 0 matched_resistors
 vload rload 0 0.6
 
-* every cell on, its output at mid-level through its own ammeter
-vlevel level 0 0.6
-{chr(10).join(lines)}
-
-.option klu rshunt=1e12
+{body}
+{newton}.option klu rshunt=1e12
 
 .control
-dc vlevel 0.6 0.6 0.1
-wrdata cells.txt {meters}
+dc {analysis}
+wrdata {output} {meters}
 .endc
 .end
 """
+
+
+def mismatch_deck(header, netlist, cells=MISMATCH_CELLS):
+    lines = [f"vmeter{k} level out{k} 0\nxcell{k} vdd 0 vbp_array vcp out{k} 0 vdd unit_cell" for k in range(cells)]
+    body = "* every cell on, its output at mid-level through its own ammeter\nvlevel level 0 0.6\n" + "\n".join(lines)
+    return sample_deck(f"a fixed-seed mismatch sample of {cells} unit cells on vtoi's lines", header, netlist, body,
+                       "vlevel 0.6 0.6 0.1", "cells.txt", " ".join(f"i(vmeter{k})" for k in range(cells)))
 
 
 def buffer_mismatch_deck(header, netlist, count=MISMATCH_BUFFERS):
     lines = [f"xbuffer{k} vdd 0 input out{k} out{k} nbias ramp_buffer\nxcolumns{k} out{k} far{k} column_load"
              for k in range(count)]
-    probes = " ".join(f"v(far{k})" for k in range(count))
-    return f"""LOUD model block: transfer of {count} buffers of a fixed-seed mismatch sample, in unity gain on the column load
-{preamble(header, netlist)}
-xresistors rbias rload 0 matched_resistors
-vload rload 0 0.6
-
-* every buffer biased from vtoi's nbias, their inputs on one swept source
-vinput input 0 0.6
-{chr(10).join(lines)}
-{KEEP_NEWTON}
-.option klu rshunt=1e12
-
-.control
-dc vinput {sweep(BUFFER_MISMATCH_SWEEP)}
-wrdata buffers.txt {probes}
-.endc
-.end
-"""
+    body = ("* every buffer biased from vtoi's nbias, their inputs on one swept source\nvinput input 0 0.6\n"
+            + "\n".join(lines))
+    return sample_deck(f"transfer of {count} buffers of a fixed-seed mismatch sample, in unity gain on the column load",
+                       header, netlist, body, f"vinput {sweep(BUFFER_MISMATCH_SWEEP)}", "buffers.txt",
+                       " ".join(f"v(far{k})" for k in range(count)), keep_newton=True)
 
 
 def divider_mismatch_deck(header, netlist, count=MISMATCH_DIVIDERS):
@@ -172,28 +163,12 @@ def divider_mismatch_deck(header, netlist, count=MISMATCH_DIVIDERS):
              f"xgain{k} vdd{k} 0 vbp_array out{k} gtrim0 gtrim1 gtrim2 gtrim3 gtrim4 gain_trim" for k in range(count)]
     pins = [f"bgtrim{bit} gtrim{bit} 0 v = v(step) > {bit + 0.5} && v(step) < {bit + 1.5} ? v(vdd) : 0"
             for bit in range(5)]
+    body = ("* each divider's supply and its output at mid-level through their own ammeters\nvlevel level 0 0.6\n"
+            + "\n".join(lines) + "\n\n* step 0 leaves every gtrim pin low, step b + 1 sets gtrim b alone\nvstep step 0 0\n"
+            + "\n".join(pins))
     meters = " ".join([f"i(vmeter{k})" for k in range(count)] + [f"i(vsupply{k})" for k in range(count)])
-    return f"""LOUD model block: a fixed-seed mismatch sample of {count} gain trim dividers on vtoi's gate line
-{preamble(header, netlist)}
-xresistors rbias rload 0 matched_resistors
-vload rload 0 0.6
-
-* each divider's supply and its output at mid-level through their own ammeters
-vlevel level 0 0.6
-{chr(10).join(lines)}
-
-* step 0 leaves every gtrim pin low, step b + 1 sets gtrim b alone
-vstep step 0 0
-{chr(10).join(pins)}
-
-.option klu rshunt=1e12
-
-.control
-dc vstep 0 5 1
-wrdata dividers.txt {meters}
-.endc
-.end
-"""
+    return sample_deck(f"a fixed-seed mismatch sample of {count} gain trim dividers on vtoi's gate line", header, netlist,
+                       body, "vstep 0 5 1", "dividers.txt", meters)
 
 
 def code_pins(code):

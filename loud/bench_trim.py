@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from loud import CODES, LSB, SPAN_NOMINAL, START_TARGET, gain, gray_to_binary
-from loud.decks import KEEP_NEWTON, RAMP_UNITS, ROOT, active_netlist, gmin_points, total_iterations, whole_circuit
+from loud.decks import CODE_DRIVE, KEEP_NEWTON, active_netlist, gmin_points, total_iterations, whole_circuit
 from loud.gain import GAIN_CODES, GAIN_NOMINAL
 from loud.session import Session, SessionError
 from loud.trim import TRIM_BITS, drift, search
@@ -31,7 +31,7 @@ GAIN_SUBSTEPS = 8
 # CODE_RAMP steps of its phase, as the static sweep does: all 255 units switched on together in 16
 # points, or two codes a point, fell into gmin stepping (the note on the gain trim's .dc steps)
 CODES_A_POINT = 1
-CODE_RAMP = 32
+CODE_RAMP = -(-(CODES - 1) // (CODES_A_POINT * GAIN_SUBSTEPS))
 # 0 C to 85 C in steps of 5 C
 DRIFT_SWEEP = (0, 85, 5)
 
@@ -105,9 +105,8 @@ def unit_drive():
     The gain sweep's phase raises the code too (gain_phase_code), so a deck with the unit drive
     holds the gain register as well.
     """
-    units = " ".join(f"unit_on{k}" for k in range(RAMP_UNITS))
     return ["vselect select 0 0", f"bcode code 0 v = {CODES - 1} * v(select) + {gain_phase_code('v(gain_phase)')}",
-            f".include {ROOT}/benches/parts/code_drive.spice", f"xdrive code {units} code_drive"]
+            CODE_DRIVE]
 
 
 def write_deck(folder, header, netlist):
@@ -193,11 +192,17 @@ class StartBench:
         return dict(zip(temps.tolist(), far.tolist()))
 
 
-def main():
+def start_run(write, temperature):
+    """The run's folder and the deck that write(folder, header, netlist) gives; its corner, seed and temperature to stderr."""
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], active_netlist(folder))
+    deck = write(folder, os.environ["SIGNOFF_HEADER"], active_netlist(folder))
     print(f"corner {os.environ.get('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}, "
-          f"header temperature {os.environ.get('SIGNOFF_TEMP')} C; the search runs at {TRIM_TEMP} C", file=sys.stderr)
+          f"{temperature.format(os.environ.get('SIGNOFF_TEMP'))}", file=sys.stderr)
+    return folder, deck
+
+
+def main():
+    folder, deck = start_run(write_deck, f"header temperature {{}} C; the search runs at {TRIM_TEMP} C")
 
     try:
         with Session(deck) as session:

@@ -15,6 +15,9 @@ from loud.waves import figure, read_vectors
 
 ROOT = Path(__file__).resolve().parent.parent
 RAMP_UNITS = CODES - 1
+# the code drive: unit_on<k> from the level of node code, k units on at level k (benches/parts/code_drive.spice)
+CODE_DRIVE = (f".include {ROOT}/benches/parts/code_drive.spice\n"
+              f"xdrive code {' '.join(f'unit_on{k}' for k in range(RAMP_UNITS))} code_drive")
 
 # In the kit's HSPICE-compatible mode a .dc without event-driven instances solves every point
 # afresh, through gmin stepping in this circuit; one adc_bridge that nothing reads makes it start
@@ -113,13 +116,11 @@ xcolumns out far column_load
 
 def code_sweep_deck(header, netlist, probes, title="LOUD settled levels of every code"):
     """A .dc sweep of the code drive over every code; writes the probes to levels.txt."""
-    units = " ".join(f"unit_on{k}" for k in range(RAMP_UNITS))
     saved = " ".join(probes)
     return f"""{title}
 {whole_circuit(header, netlist)}
-.include {ROOT}/benches/parts/code_drive.spice
 vcode code 0 0
-xdrive code {units} code_drive
+{CODE_DRIVE}
 {KEEP_NEWTON}
 * 1 Tohm from every node to ground, for the operating point at code 0
 .option klu rshunt=1e12 reltol=1e-4

@@ -14,19 +14,17 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from loud import LSB  # noqa: E402
-from loud.decks import RAMP_UNITS, ROOT, simulate, whole_circuit  # noqa: E402
+from loud.decks import CODE_DRIVE, simulate, whole_circuit  # noqa: E402
 from loud.waves import read_columns  # noqa: E402
 
 PROBES = "v(far) v(xdut.out_dac) v(xdut.vbp_array)"
 
 
 def op_deck(header, netlist, code):
-    units = " ".join(f"unit_on{k}" for k in range(RAMP_UNITS))
     return f"""LOUD operating point at code {code}
 {whole_circuit(header, netlist)}
-.include {ROOT}/benches/parts/code_drive.spice
 vcode code 0 {code}
-xdrive code {units} code_drive
+{CODE_DRIVE}
 
 * the sweep's options
 .option klu rshunt=1e12 reltol=1e-4

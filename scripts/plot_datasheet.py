@@ -55,11 +55,7 @@ def noise(spec, output):
     for corner in CORNERS:
         table = read_table(spec / "noise" / corner / "noise.txt", 2)
         axis.loglog(table[:, 0], table[:, 1] * 1e9, lw=0.9, color=COLOURS[corner], label=corner)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise (nV/rtHz)")
-    axis.set_title(".noise at code 128, far end")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
+    label(axis, "frequency (Hz)", "output noise (nV/rtHz)", ".noise at code 128, far end", which="both")
     save(figure, output)
 
 
@@ -77,11 +73,7 @@ def trim(spec, output):
     axis.plot(codes, (112 + codes) * 0.6 / 255 * 1e3, lw=0.6, ls="--", color="grey", label="(112 + t) Vref / 255")
     axis.axhspan((START_TARGET - LSB) * 1e3, (START_TARGET + LSB) * 1e3, color="tab:orange", alpha=0.2,
                  lw=0, label="300 mV +- 1 LSB")
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("start at 27 C (mV)")
-    axis.set_title("ramp start against trim code, mismatch sample 1")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
+    label(axis, "trim code", "start at 27 C (mV)", "ramp start against trim code, mismatch sample 1")
     save(figure, output)
 
 
@@ -94,11 +86,7 @@ def gain(spec, output):
             raise ValueError(f"{corner}: the gain levels are not codes 0 to 31")
         axis.plot(table[:, 0], table[:, 3] * 1e3, ".-", lw=0.8, ms=4, color=COLOURS[corner], label=corner)
     axis.plot(codes, 0.6 * 480 / (465 + codes) * 1e3, lw=0.6, ls="--", color="grey", label="480 Vref / (465 + g)")
-    axis.set_xlabel("gain trim code g")
-    axis.set_ylabel("span (mV)")
-    axis.set_title("span against gain trim code, codes 0 to 255 at the far end")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
+    label(axis, "gain trim code g", "span (mV)", "span against gain trim code, codes 0 to 255 at the far end")
     save(figure, output)
 
 
@@ -110,19 +98,19 @@ def model_yield(spec, output):
     figure, (agreement, histogram) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=DPI)
     agreement.plot(compared[:, 0], compared[:, 1], lw=0.9, color="tab:blue", label="transistors")
     agreement.plot(compared[:, 0], compared[:, 2], lw=0.9, color="tab:orange", label="model")
-    agreement.set_xlabel("code")
-    agreement.set_ylabel("INL (LSB)")
-    agreement.set_title("tt without mismatch")
-    agreement.grid(alpha=0.3)
-    agreement.legend(fontsize=7)
+    label(agreement, "code", "INL (LSB)", "tt without mismatch")
     histogram.hist(worst, bins=40, color="tab:blue", alpha=0.8)
     histogram.axvline(0.5, color="tab:red", lw=0.8, ls="--", label="0.5 LSB")
-    histogram.set_xlabel("worst INL of an instance (LSB)")
-    histogram.set_ylabel("instances")
-    histogram.set_title(f"model, {len(worst)} instances with mismatch at tt")
-    histogram.grid(alpha=0.3)
-    histogram.legend(fontsize=7)
+    label(histogram, "worst INL of an instance (LSB)", "instances", f"model, {len(worst)} instances with mismatch at tt")
     save(figure, output)
+
+
+def label(axis, xlabel, ylabel, title, which="major"):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(alpha=0.3, which=which)
+    axis.legend(fontsize=7)
 
 
 def read_table(path, columns=None):

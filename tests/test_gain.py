@@ -1,14 +1,11 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from loud.bench_gain import write_deck
-from loud.bench_trim import StartBench, gain_phases, gain_register, unit_drive, write_spiceinit
+from loud.bench_trim import gain_phases, gain_register, unit_drive
+from loud.bench_trim import write_deck as write_trim_deck
 from loud.gain import ranges, search, spans, steps, worst_step
-from loud.session import Session
 
-CASES = Path(__file__).parent / "cases"
 CODES = np.arange(32)
 
 
@@ -117,13 +114,8 @@ def test_short_or_garbled_steps_fail(found):
 
 
 @pytest.fixture
-def stand_in(tmp_path):
-    deck = tmp_path / "gain_stand_in.sp"
-    text = (CASES / "gain_stand_in.sp").read_text()
-    deck.write_text(text + "\n".join(unit_drive() + gain_register()) + "\n.end\n")
-    write_spiceinit(tmp_path)
-    with Session(deck) as session:
-        yield StartBench(session, tmp_path)
+def stand_in(stand_in_bench):
+    return stand_in_bench("gain_stand_in.sp", unit_drive() + gain_register())
 
 
 def test_gain_sweeps_on_the_stand_in(stand_in):
@@ -145,50 +137,49 @@ def test_gain_register_rests_at_its_code_and_is_set_by_binary_code(stand_in):
     assert stand_in.session.value("v(far)") == pytest.approx(0.300, abs=1e-7)
 
 
-def test_gain_register_ramps_the_one_pin_that_changes(tmp_path):
-    deck = tmp_path / "register.sp"
-    loads = "\n".join(f"rload{bit} gtrim{bit} 0 1g" for bit in range(5))
-    deck.write_text("gain register alone\n.param vdd = 1.8\n" + "\n".join(gain_register()) + f"\n{loads}\n.end\n")
-    write_spiceinit(tmp_path)
-    with Session(deck) as session:
-        session.run("op")
-        assert [session.value(f"v(gtrim{bit})") for bit in range(5)] == pytest.approx([1.8, 1.8, 1.8, 1.8, 0], abs=1e-5)
-        session.run("dc vgtrim_step 0 31 0.25")
-        # steps 2 and 3 are codes 3 and 2, step 15 and 16 codes 8 and 24
-        for point, levels in ((8, [1, 1, 0, 0, 0]), (10, [0.5, 1, 0, 0, 0]), (12, [0, 1, 0, 0, 0]),
-                              (61, [0, 0, 0, 1, 0.25]), (64, [0, 0, 0, 1, 1]), (124, [0, 0, 0, 0, 1])):
-            found = [session.value(f"v(gtrim{bit})[{point}]") for bit in range(5)]
-            assert found == pytest.approx([1.8 * level for level in levels], abs=1e-5)
+def test_gain_register_ramps_the_one_pin_that_changes(register_session):
+    session = register_session("gain register alone", gain_register(), [f"gtrim{bit}" for bit in range(5)])
+    session.run("op")
+    assert [session.value(f"v(gtrim{bit})") for bit in range(5)] == pytest.approx([1.8, 1.8, 1.8, 1.8, 0], abs=1e-5)
+    session.run("dc vgtrim_step 0 31 0.25")
+    # steps 2 and 3 are codes 3 and 2, step 15 and 16 codes 8 and 24
+    for point, levels in ((8, [1, 1, 0, 0, 0]), (10, [0.5, 1, 0, 0, 0]), (12, [0, 1, 0, 0, 0]),
+                          (61, [0, 0, 0, 1, 0.25]), (64, [0, 0, 0, 1, 1]), (124, [0, 0, 0, 0, 1])):
+        found = [session.value(f"v(gtrim{bit})[{point}]") for bit in range(5)]
+        assert found == pytest.approx([1.8 * level for level in levels], abs=1e-5)
 
 
-def test_gain_phase_walks_the_register_up_raises_the_code_and_walks_it_down(tmp_path):
-    deck = tmp_path / "phase.sp"
-    loads = "\n".join([f"rload{bit} gtrim{bit} 0 1g" for bit in range(5)] + [f"rload_unit{k} unit_on{k} 0 1g" for k in range(255)])
-    deck.write_text("gain register and unit drive alone\n.param vdd = 1.8\n"
-                    + "\n".join(gain_register(0) + unit_drive()) + f"\n{loads}\n.end\n")
-    write_spiceinit(tmp_path)
+def test_gain_phase_walks_the_register_up_raises_the_code_and_walks_it_down(register_session):
+    session = register_session("gain register and unit drive alone", gain_register(0) + unit_drive(),
+                               [f"gtrim{bit}" for bit in range(5)] + [f"unit_on{k}" for k in range(255)])
     points, at_start, at_top = gain_phases()
-    with Session(deck) as session:
-        session.run(f"dc vgain_phase 0 {points[-1]:g} 0.125")
-        # code 24 is step 16, at point 128 going up and 8 * (94 - 16) coming down; code 8 is step 15
-        for index, code in ((at_start[24], 24), (at_top[24], 24), (at_start[8], 8), (at_top[8], 8), (at_top[0], 0)):
-            found = [session.value(f"v(gtrim{bit})[{index}]") for bit in range(5)]
-            assert found == pytest.approx([1.8 * (code >> bit & 1) for bit in range(5)], abs=1e-5)
-        assert (at_start[24], at_top[24], at_top[0], len(points)) == (128, 624, 752, 753)
-        # the code rises one unit a point from point 248, and is 255 from point 503 on
-        for unit, index, level in ((0, 248, 0), (0, 249, 1.8), (1, 249, 0), (1, 250, 1.8), (2, 250, 0),
-                                   (254, 502, 0), (254, 503, 1.8), (254, at_top[31], 1.8), (0, at_start[31], 0)):
-            assert session.value(f"v(unit_on{unit})[{index}]") == pytest.approx(level, abs=1e-5)
+    session.run(f"dc vgain_phase 0 {points[-1]:g} 0.125")
+    # code 24 is step 16, at point 128 going up and 8 * (94 - 16) coming down; code 8 is step 15
+    for index, code in ((at_start[24], 24), (at_top[24], 24), (at_start[8], 8), (at_top[8], 8), (at_top[0], 0)):
+        found = [session.value(f"v(gtrim{bit})[{index}]") for bit in range(5)]
+        assert found == pytest.approx([1.8 * (code >> bit & 1) for bit in range(5)], abs=1e-5)
+    assert (at_start[24], at_top[24], at_top[0], len(points)) == (128, 624, 752, 753)
+    # the code rises one unit a point from point 248, and is 255 from point 503 on
+    for unit, index, level in ((0, 248, 0), (0, 249, 1.8), (1, 249, 0), (1, 250, 1.8), (2, 250, 0),
+                               (254, 502, 0), (254, 503, 1.8), (254, at_top[31], 1.8), (0, at_start[31], 0)):
+        assert session.value(f"v(unit_on{unit})[{index}]") == pytest.approx(level, abs=1e-5)
 
 
-def test_gain_deck_holds_the_whole_circuit(tmp_path):
-    deck = write_deck(tmp_path, "/header.spice", "/cells.spice").read_text()
+@pytest.mark.parametrize("write", [write_deck, write_trim_deck])
+def test_gain_and_trim_decks_hold_the_whole_circuit(tmp_path, write):
+    deck = write(tmp_path, "/header.spice", "/cells.spice").read_text()
     assert "benches/parts/code_drive.spice\n" in deck and "\nxdrive code unit_on0 unit_on1 " in deck and " unit_on254 code_drive\n" in deck
     assert "vgain_phase gain_phase 0 0\n" in deck
     assert "vselect select 0 0\n" in deck
     assert "vgtrim_step gtrim_step 0 10\n" in deck
     assert deck.count("\nbgtrim") == 5 and deck.count("\nrgtrim") == 5
-    assert "vtrim_high trim_high 0 {vdd}" in deck and "vtrim_step" not in deck
     assert "akeep_newton [vdd]" in deck
     ports = [port for port in deck.split("xdut ")[1].split("+ loud_ramp")[0].split() if port != "+"]
+    assert ports[:4] == ["vdd", "0", "vref", "out"]
     assert ports[4:] == [f"unit_on{k}" for k in range(255)] + [f"trim{bit}" for bit in range(5)] + [f"gtrim{bit}" for bit in range(5)]
+    assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1")
+
+
+def test_gain_deck_holds_the_trim_pins_at_the_nominal_code(tmp_path):
+    deck = write_deck(tmp_path, "/header.spice", "/cells.spice").read_text()
+    assert "vtrim_high trim_high 0 {vdd}" in deck and "vtrim_step" not in deck

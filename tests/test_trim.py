@@ -1,13 +1,9 @@
-from pathlib import Path
-
 import pytest
 
 from loud import LSB, binary_to_gray, gray_to_binary
-from loud.bench_trim import DRIFT_SWEEP, StartBench, trim_register, write_deck, write_spiceinit
-from loud.session import Session, SessionError
+from loud.bench_trim import DRIFT_SWEEP, trim_register, write_deck
+from loud.session import SessionError
 from loud.trim import drift, search
-
-CASES = Path(__file__).parent / "cases"
 
 
 def linear_start(offset):
@@ -52,13 +48,8 @@ def test_drift_without_starts_fails(starts):
 
 
 @pytest.fixture
-def stand_in(tmp_path):
-    deck = tmp_path / "trim_stand_in.sp"
-    text = (CASES / "trim_stand_in.sp").read_text()
-    deck.write_text(text + "\n".join(trim_register()) + "\n.end\n")
-    write_spiceinit(tmp_path)
-    with Session(deck) as session:
-        yield StartBench(session, tmp_path)
+def stand_in(stand_in_bench):
+    return stand_in_bench("trim_stand_in.sp", trim_register())
 
 
 def stand_in_start(code, temp=27):
@@ -70,18 +61,14 @@ def stand_in_start(code, temp=27):
     return (base * base_conductance + pins) / (base_conductance + 31 / 1.6e6)
 
 
-def test_register_sets_each_pin_from_its_bit(tmp_path):
-    deck = tmp_path / "register.sp"
-    loads = "\n".join(f"rload{bit} trim{bit} 0 1g" for bit in range(5))
-    deck.write_text("trim register alone\n.param vdd = 1.8\n" + "\n".join(trim_register()) + f"\n{loads}\n.end\n")
-    write_spiceinit(tmp_path)
-    with Session(deck) as session:
-        session.run("op")
-        assert [session.value(f"v(trim{bit})") for bit in range(5)] == pytest.approx([0, 0, 0, 0, 1.8], abs=1e-5)
-        session.run("dc vtrim_step 0 31 1")
-        for step, code in ((0, 0), (1, 1), (2, 3), (3, 2), (6, 5), (16, 24), (21, 31), (31, 16)):
-            levels = [session.value(f"v(trim{bit})[{step}]") for bit in range(5)]
-            assert levels == pytest.approx([1.8 * (code >> bit & 1) for bit in range(5)], abs=1e-5)
+def test_register_sets_each_pin_from_its_bit(register_session):
+    session = register_session("trim register alone", trim_register(), [f"trim{bit}" for bit in range(5)])
+    session.run("op")
+    assert [session.value(f"v(trim{bit})") for bit in range(5)] == pytest.approx([0, 0, 0, 0, 1.8], abs=1e-5)
+    session.run("dc vtrim_step 0 31 1")
+    for step, code in ((0, 0), (1, 1), (2, 3), (3, 2), (6, 5), (16, 24), (21, 31), (31, 16)):
+        levels = [session.value(f"v(trim{bit})[{step}]") for bit in range(5)]
+        assert levels == pytest.approx([1.8 * (code >> bit & 1) for bit in range(5)], abs=1e-5)
 
 
 def test_search_on_the_stand_in(stand_in):
@@ -112,20 +99,11 @@ def test_missing_sweep_output_fails(stand_in):
         stand_in.sweep("search", "dc vtrim_step 0 3 1", list(range(32)))
 
 
-def test_deck_holds_the_whole_circuit(tmp_path):
+def test_trim_deck_holds_the_trim_register(tmp_path):
+    """The rest of the trim bench's deck is the gain bench's, tested with it."""
     deck = write_deck(tmp_path, "/header.spice", "/cells.spice").read_text()
-    assert "benches/parts/code_drive.spice\n" in deck and "\nxdrive code unit_on0 unit_on1 " in deck and " unit_on254 code_drive\n" in deck
-    assert "vgain_phase gain_phase 0 0\n" in deck
-    assert "vselect select 0 0\n" in deck
     assert "vtrim_step trim_step 0 31\n" in deck
     assert deck.count("\nbtrim") == 5 and deck.count("\nrtrim") == 5
-    assert "vgtrim_step gtrim_step 0 10\n" in deck
-    assert deck.count("\nbgtrim") == 5 and deck.count("\nrgtrim") == 5
-    assert "akeep_newton [vdd]" in deck
-    ports = deck.split("xdut ")[1].split("+ loud_ramp")[0].split()
-    assert ports[:4] == ["vdd", "0", "vref", "out"]
-    assert [port for port in ports if port != "+"][4:] == [f"unit_on{k}" for k in range(255)] + [f"trim{bit}" for bit in range(5)] + [f"gtrim{bit}" for bit in range(5)]
-    assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1")
 
 
 def test_gray_order_moves_one_bit_a_step_and_maps_back():
