@@ -32,7 +32,7 @@ The slowest node of LOUD is the array's gate line, vbp_array, which hangs behind
 - After each write of the gain trim register, wait at least 60 us before reading. A change of gtrim moves the reference current, and so every unit current through vbp_array. In a transient of the whole circuit at tt with all ramp units on, gtrim stepped from 15 to 0 moved the far end by 29.1 mV and it settled within 0.5 LSB of its final level after 23.5 us, within 0.1 LSB after 35.0 us and within 0.01 LSB after 51.4 us.
 - After each write of the start trim register, wait at least 50 us (seven time constants of vbp_array) before reading. Switching up to 16 trim units at once kicks vbp_array, and the kick must decay below 0.01 LSB. The output node itself settles within 200 ns.
 
-The gtrim transient was a scratch deck of the whole circuit on the cells of commit 25e22b7 and the extracted array, run once outside CI on 2026-12-25 with a 50 ns maximum step (2.2 CPU-minutes).
+The gtrim transient was a scratch deck of the whole circuit on the cells of commit 25e22b7 (an earlier cut of the gain trim, not in this history) and the extracted array, run once outside CI on 2026-12-25 with a 50 ns maximum step (2.2 CPU-minutes).
 
 ## Gain search
 

@@ -39,7 +39,7 @@ The gain register of the gain and trim benches moves the one pin that changes be
 | quarter steps | 4 / 5 / 4 | 1.84 / 2.32 / 1.60 |
 | eighth steps (kept) | 4 / 2 / 3 | 1.71 / 1.23 / 1.48 |
 
-With two sweeps, one at code 0 and one at code 255, each sweep's operating point and, at tt, the point after it fell into gmin stepping, four points against the row's four. In the clean-clone CI run of commit 10ba68d the gain bench then gave 3 to 5 in its 15 runs (5 at tt sample 1: 2 at code 0, 3 at code 255), and the trim bench's gain sweeps 3 to 5 as well.
+With two sweeps, one at code 0 and one at code 255, each sweep's operating point and, at tt, the point after it fell into gmin stepping, four points against the row's four. In the clean-clone CI run of commit 10ba68d (of an earlier cut of the gain trim, not in this history) the gain bench then gave 3 to 5 in its 15 runs (5 at tt sample 1: 2 at code 0, 3 at code 255), and the trim bench's gain sweeps 3 to 5 as well.
 
 So both levels now come from one sweep of a phase source: the register up over its 32 codes in eighth steps at code 0, the code raised to 255, and the register back down at code 255. How the code rises decides the count; `signoff sim signoff/loud.toml gain --corner tt,ss_cold,ff_hot` on the work tree of 10ba68d, 2026-12-25, five samples a corner:
 

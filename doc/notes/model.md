@@ -42,7 +42,7 @@ The model's noise is 0.104 mV from the buffer, 0.052 mV from the units' own nois
 
 The transistors' INL carries a step of about 0.01 LSB at code 128 and a rise below it that the model does not have. Both come from the staircase, whose parts each start from their own operating point while vbp_array, behind its 7 us filter, drifts through the holds (the note on the static sweep's convergence). The agreement figure includes them. Before the buffer change, the same bench on commit 57bc7e0 (05:31 to 05:48 UTC) gave an agreement of 0.0104 LSB, a yield of 100 % with the worst instance at 0.264 LSB and 29.7 CPU-minutes, and the buffer curves of the mismatch sample then changed by up to 0.53 mV over the ramp.
 
-With the gain trim in vtoi (commit 019233a, run outside CI on 2026-12-25 from 02:43 to 02:45 UTC, `signoff sim` at tt into build/signoff/hm_model_tt_019233a_2), the whole circuit at g = 15 and the model agreed within 0.00008 LSB (code 123), with a worst INL of 0.0075 LSB on both. Start and span were 301.05 mV and 599.64 mV on both, and all 1000 instances fell within 0.5 LSB, the worst at 0.210 LSB. sigma(Iu)/Iu was 0.646 % and the divider's share sigma 1.30 % over 32 blocks, about half again what the unit's sigma scaled by area would give, probably because a divider device runs at a third of the unit's current density. The model predicts spans of 618.98 mV at g = 0 and 580.30 mV at g = 31, a gain range of 3.225 % and a worst step of 0.2214 % (from g = 0) without errors, and over the 1000 instances a smallest range of 3.165 % and steps from 0.162 % to 0.258 %, the worst at the carry from 15 to 16, inside the gain bench's 3 % and its 0.1 % to 0.3 %. The run took 3.5 CPU-minutes and 2.3 minutes of wall time, 0.57 CPU-minutes of it for the divider's mismatch deck.
+With the gain trim in vtoi (commit 019233a of an earlier cut, not in this history, run outside CI on 2026-12-25 from 02:43 to 02:45 UTC, `signoff sim` at tt into build/signoff/hm_model_tt_019233a_2), the whole circuit at g = 15 and the model agreed within 0.00008 LSB (code 123), with a worst INL of 0.0075 LSB on both. Start and span were 301.05 mV and 599.64 mV on both, and all 1000 instances fell within 0.5 LSB, the worst at 0.210 LSB. sigma(Iu)/Iu was 0.646 % and the divider's share sigma 1.30 % over 32 blocks, about half again what the unit's sigma scaled by area would give, probably because a divider device runs at a third of the unit's current density. The model predicts spans of 618.98 mV at g = 0 and 580.30 mV at g = 31, a gain range of 3.225 % and a worst step of 0.2214 % (from g = 0) without errors, and over the 1000 instances a smallest range of 3.165 % and steps from 0.162 % to 0.258 %, the worst at the carry from 15 to 16, inside the gain bench's 3 % and its 0.1 % to 0.3 %. The run took 3.5 CPU-minutes and 2.3 minutes of wall time, 0.57 CPU-minutes of it for the divider's mismatch deck.
 
 ## Planted fault
 

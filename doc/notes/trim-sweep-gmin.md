@@ -55,6 +55,6 @@ Batch decks of the tt, ss_cold and ff_hot trim decks (27 C), rebuilt from the ex
 | ramp code 0, 1, 3, 7, 15, 31 and back (jumps of 8 and 16 units), tt | 3 up, 4 down |
 | trim pins on one by one (jumps of 1 to 16 units) and off again, tt | 4 up, 4 down |
 | the same with the NMOS cascodes and boost removed / boost held at 0.75 V / clamps removed / NMOS pair removed, tt | 2 / 4 / 4 / 4 |
-| the bench with the trim register in eighth steps, the moving pin ramped as the gain register's (work tree of 0bc78fb), ss_cold sample 3 / samples 1 and 2, stopped | 16 in the search sweep, 31,359 iterations, 6.04 CPU-minutes / 30 and 26 in all sweeps so far |
+| the bench with the trim register in eighth steps, the moving pin ramped as the gain register's (work tree of 0bc78fb, an earlier cut of the gain trim not in this history), ss_cold sample 3 / samples 1 and 2, stopped | 16 in the search sweep, 31,359 iterations, 6.04 CPU-minutes / 30 and 26 in all sweeps so far |
 
 So the margin of the sinks and cascodes is not the cause: the failing points do not move when either is doubled. The sweep fails where many units switch in one point, whatever the net change (binary order, one unit net a step, needed gmin stepping at 6 more of its first 22 points at tt, past the first two, before it was stopped), and converges for single-unit steps in both directions. It fails only with the NMOS cascodes in the buffer, with or without their boost. ramp_buffer alone in unity gain took input jumps of 75 mV without gmin stepping but not jumps of 1.2 V, which the boost made fail. The likely path, not shown by a trace of the iterations: a point where many units switch gives Newton a first iterate far from the solution, and with 0.16 V across the output cascode the output swings below the fold node, into a region from which Newton does not return within its 50 iterations (200 did not help either, above). No circuit change is made for the simulator's path alone; the row stays pending until the buffer's output stage is reworked with its input stage (issue of the 20 MHz step). Eighth steps of the trim pins, which took the gain sweeps from a third of their codes down to the operating point, made the search sweep worse (16 points at ss_cold sample 3 against 11 in whole steps), so the trim register keeps whole steps.

@@ -26,7 +26,7 @@ The row unit_cascode_margin holds the cascode at 100 mV at every corner. In eigh
 
 ## Other benches
 
-Each was run once at tt (vtoi also at ss_cold) on the commit "vtoi: cascode drop segments 4 % longer" and, as the baseline, on the same tree with the gain trim's commit afbf22b of cells/vtoi.spice and benches/parts/array_bias.spice (`signoff sim signoff/loud.toml BENCH --corner CORNER`, and signoff/unit_array.toml for the array bench, in build/signoff/hv_final_* and hv_base_*, 2026-12-25). The static bench ran with --samples 0, its baseline in a worktree of commit cee0eb8.
+Each was run once at tt (vtoi also at ss_cold) on the commit "vtoi: cascode drop segments 4 % longer" and, as the baseline, on the same tree with the gain trim's commit afbf22b (of an earlier cut, not in this history) of cells/vtoi.spice and benches/parts/array_bias.spice (`signoff sim signoff/loud.toml BENCH --corner CORNER`, and signoff/unit_array.toml for the array bench, in build/signoff/hv_final_* and hv_base_*, 2026-12-25). The static bench ran with --samples 0, its baseline in a worktree of commit cee0eb8 (of the same earlier cut).
 
 | Figure | Baseline | Re-split |
 |---|---|---|
