@@ -357,7 +357,7 @@ findings 30, 31 and 33 came with the gain trim and stand in the table.
        side.
      - gain_trim_range (3.230 % at ss_cold, the least of the three corners) and gain_trim_steps
        (0.183 % to 0.258 % over the corners and 15 mismatch samples) in the CI run of commit
-       e2cf54f; the model's gain term in the note "Model of errors and noise".
+       55daba7; the model's gain term in the note "Model of errors and noise".
    * - 31
      - Trim trials as transients could not fit CI.
      - A change of gtrim moves vbp_array with a 7 us time constant, and 15 runs of about 10
@@ -366,7 +366,7 @@ findings 30, 31 and 33 came with the gain trim and stand in the table.
        at codes 0 and 255, the start trials from one .dc sweep of the trim register. One transient
        gtrim step at tt, run outside CI, gives the wait for the procedure.
      - span_trimmed (at most 0.316 LSB, ff_hot sample 5) and start_trimmed (at most 0.248 LSB,
-       ff_hot sample 2) in the CI run of commit e2cf54f; the gtrim step of 29.1 mV, within
+       ff_hot sample 2) in the CI run of commit 55daba7; the gtrim step of 29.1 mV, within
        0.01 LSB after 51.4 us, in the document "Trim procedure" (Waiting times).
    * - 33
      - The unit's cascode margin was thin at ff, 85 C, 1.71 V.
@@ -375,7 +375,7 @@ findings 30, 31 and 33 came with the gain trim and stand in the table.
      - vcp from a low-Vt replica of the unit cascode under a drop of 10.4 Iu R, so the unit source
        sits near 0.41 V at every corner.
      - unit_cascode_margin (166.3 mV at ss_cold, the least of the three corners) in the CI run of
-       commit e2cf54f; the crossing at ff, 85 C, 1.71 V run once outside CI: 121 mV on the
+       commit 55daba7; the crossing at ff, 85 C, 1.71 V run once outside CI: 121 mV on the
        cascode and 126 mV on the source (the note "vcp re-split"). The re-split left vcp slow
        after a retrace, which now sets the worst settling figure (the note "vcp kicked by the
        retrace: the start of the second ramp").

@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit e2cf54f with an empty HOME, from 06:25 UTC to 07:41 UTC on 2026-12-25 (76.1 minutes on 8 cores and 282.0 CPU-minutes, call it the CI run). signoff/unit_array.toml ended SIGNOFF PASS. signoff/loud.toml ended SIGNOFF OPEN, because the project's own row trim_gmin is not met and stands on the pending list; every row of the specification and every other row of the project's own was met. Scratch transients of the whole circuit, up to two at a time, ran on the same machine from 07:14 to 07:36 UTC, during the run's faults check.
+The figures below come from `.ci/run` on a clean clone of commit 55daba7 with an empty HOME, from 11:44 UTC to 13:04 UTC on 2026-12-25 (79.4 minutes on 8 cores and 302.6 CPU-minutes, call it the CI run). signoff/unit_array.toml ended SIGNOFF PASS. signoff/loud.toml ended SIGNOFF OPEN, because the project's own row trim_gmin is not met and stands on the pending list; every row of the specification and every other row of the project's own was met. Nothing else ran on the machine during the run but reads of its files.
 
 Every whole-circuit figure is on the extracted array (capacitance only) with the other blocks as schematics with estimated wire loads outside the array; signoff labels such a mixed netlist "schematic". The array's rows are on its extraction with resistance. Where a row has mismatch samples, the tt column gives the worst of its samples at tt. The static rows (inl, dnl, span and their mismatch rows) read one .dc sweep of the whole circuit over its 256 codes.
 
@@ -168,27 +168,26 @@ Runs and times of every bench in the CI run, from `python3 scripts/bench_times.p
 
 | Bench | Runs | CPU-minutes, printed | Wall minutes, all runs | Longest run, wall minutes |
 |---|---|---|---|---|
-| loud cell | 3 | - | 0.3 | 0.1 |
-| loud flow | 1 | 2.8 | 1.9 | 1.9 |
-| loud gain | 18 | 36.9 | 37.3 | 2.5 |
-| loud logic | 1 | - | 0.0 | 0.0 |
-| loud model | 1 | 5.5 | 4.1 | 4.1 |
-| loud noise | 3 | - | 6.2 | 2.1 |
-| loud ramp | 3 | 66.3 | 68.1 | 22.8 |
-| loud reset | 1 | - | 1.9 | 1.9 |
-| loud stab_buffer | 3 | - | 5.4 | 1.9 |
-| loud stab_vtoi | 3 | - | 5.1 | 1.8 |
-| loud startup | 3 | - | 3.4 | 1.2 |
-| loud static | 11 | 17.2 | 19.3 | 2.9 |
-| loud trim | 15 | 73.7 | 74.4 | 6.3 |
-| loud vtoi | 3 | - | 0.5 | 0.2 |
-| unit_array array | 3 | 3.6 | 6.5 | 2.7 |
-| unit_array array_map | 1 | - | 1.2 | 1.2 |
+| loud cell | 3 | - | 0.4 | 0.2 |
+| loud flow | 1 | 3.9 | 2.6 | 2.6 |
+| loud gain | 18 | 41.8 | 41.9 | 3.1 |
+| loud logic | 1 | - | 0.1 | 0.1 |
+| loud model | 1 | 5.2 | 2.8 | 2.8 |
+| loud noise | 3 | - | 7.6 | 2.8 |
+| loud ramp | 3 | 63.5 | 60.5 | 20.4 |
+| loud reset | 1 | - | 2.7 | 2.7 |
+| loud stab_buffer | 3 | - | 7.6 | 2.7 |
+| loud stab_vtoi | 3 | - | 7.2 | 2.5 |
+| loud startup | 3 | - | 4.3 | 1.6 |
+| loud static | 11 | 16.9 | 17.5 | 2.2 |
+| loud trim | 15 | 81.3 | 81.4 | 7.2 |
+| loud vtoi | 3 | - | 0.7 | 0.3 |
+| unit_array array | 3 | 3.3 | 6.1 | 2.6 |
+| unit_array array_map | 1 | - | 0.8 | 0.8 |
 
-The command benches printed 206.0 CPU-minutes in all.
+The command benches printed 216.0 CPU-minutes in all.
 
-`.ci/run` prints the CPU of `make test` and of every process that it ran at its end (scripts/cpu_total.py): 282.0 CPU-minutes in 76.1 minutes of wall time in the CI run. The whole circuit's spec check took 2788 s and its faults 1762 s; the array's configuration ran beside it with one job and ended first. Each whole-circuit simulation holds about 1.8 GB, so signoff runs the whole circuit with five jobs. The ramp and the model start first, in the order of the locked rows, and the ramp's three runs (about 23 minutes of wall time each) and the trim bench's fifteen set the length of the spec check. The planted fault gtrim_bits_swapped simulates gain_trim_steps alone, the gain bench's 15 mismatch runs, which the process list showed running one at a time, about 29 minutes, which sets the length of the faults check. Against the CI run of commit d83b2b1 (38.3 minutes, 177.4 CPU-minutes) the gain trim added the gain bench (36.9 CPU-minutes, and by its 15 runs about 30 more in its fault), the trim bench's gain sweep (the trim bench went from 34.3 to 73.7 CPU-minutes), the cell bench and the model's gain term. The CPU total is over the 220 CPU-minutes that "LOUD architecture" (Simulation cost) allows with both the gain trim and the 20 MHz step, so that a 2-core machine ends CI within 120 minutes, before the 20 MHz step is built, and the wall time is over its 45 minutes on 8 cores and the specification's aim of 30; both stand in the ci_time row of the pending list.
-
+`.ci/run` prints the CPU of `make test` and of every process that it ran at its end (scripts/cpu_total.py): 302.6 CPU-minutes in 79.4 minutes of wall time in the CI run. The whole circuit's spec check took 2904 s and its faults 1830 s; the array's configuration ran beside it with one job and ended first. Each whole-circuit simulation holds about 1.8 GB, so signoff runs the whole circuit with five jobs. The ramp and the model start first, in the order of the locked rows, and the ramp's three runs (about 20 minutes of wall time each) and the trim bench's fifteen set the length of the spec check. The planted fault gtrim_bits_swapped simulates gain_trim_steps alone, the gain bench's 15 mismatch runs, which the process list showed running one at a time, about 30 minutes, which sets the length of the faults check. Against the CI run of commit d83b2b1 (38.3 minutes, 177.4 CPU-minutes) CI grew by 41.1 minutes and 125.2 CPU-minutes, more than the gain bench's 41.8 CPU-minutes and 41.9 minutes of wall time over its runs that the gain trim's issue allows: the gain trim added the gain bench, about 30 minutes of wall time in its fault, the trim bench's gain sweep (the trim bench went from 34.3 to 81.3 CPU-minutes), the cell bench and the model's gain term. The CPU total is over the 220 CPU-minutes that "LOUD architecture" (Simulation cost) allows with both the gain trim and the 20 MHz step, so that a 2-core machine ends CI within 120 minutes, before the 20 MHz step is built, and the wall time is over its 45 minutes on 8 cores and the specification's aim of 30; all three stand in the ci_time row of the pending list.
 ## Layout of the repository
 
 | Folder | Contents |

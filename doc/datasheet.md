@@ -111,6 +111,6 @@ The drawn current-source array, 342.0 um by 376.8 um.
 
 ## Sources of the figures
 
-The whole-circuit rows, the model's rows, the logic's rows and every curve but the layout come from one run of `.ci/run` on a clean clone of commit e2cf54f with an empty HOME (from 06:25 UTC on 2026-12-25), called the CI run below. The drawn array's own row comes from the same run's array configuration. The start against trim code is the trim bench's own sweep of the 32 codes at 27 C for mismatch sample 1 at each corner, and the span against gain trim code the gain bench's sweep at each corner without mismatch. The margin of the unit's cascode comes from the cell bench in the same run, and the wait after a change of gtrim from a transient run once outside CI (the document "Trim procedure"). Static levels, gain and trim trials and the model's comparison are .dc solutions of the whole circuit. `make plots` redraws every curve from such a run, and the layout plot is drawn by scripts/plot_layout.py from the built GDS.
+The whole-circuit rows, the model's rows, the logic's rows and every curve but the layout come from one run of `.ci/run` on a clean clone of commit 55daba7 with an empty HOME (from 11:44 UTC on 2026-12-25), called the CI run below. The drawn array's own row comes from the same run's array configuration. The start against trim code is the trim bench's own sweep of the 32 codes at 27 C for mismatch sample 1 at each corner, and the span against gain trim code the gain bench's sweep at each corner without mismatch. The margin of the unit's cascode comes from the cell bench in the same run, and the wait after a change of gtrim from a transient run once outside CI (the document "Trim procedure"). Static levels, gain and trim trials and the model's comparison are .dc solutions of the whole circuit. `make plots` redraws every curve from such a run, and the layout plot is drawn by scripts/plot_layout.py from the built GDS.
 
 Every figure of the whole circuit is on transistors with the drawn array extracted (capacitance only) and the other analog blocks as schematics with estimated wire loads. The model's figures come from parameters that its bench extracts from block simulations at the corner, and its INL is compared with the bench's own static sweep of the whole circuit. The logic's figures come from Icarus on the RTL and on the netlist routed by the kit's OpenROAD flow, and from OpenSTA on that netlist with its extracted parasitics.

@@ -54,7 +54,7 @@ Before trim the start lies within about 8 LSB of 300 mV and the span within abou
 
 ## Results on the whole circuit
 
-The trim bench runs both searches on the whole circuit, on transistors with the drawn array extracted, at 27 C, for five mismatch samples at each corner, every trial a DC solution: the gain trials from one .dc sweep that takes the gain register over its 32 codes at code 0, raises the code to 255 and takes the register back, and the start trials from one .dc sweep of the trim register at code 0 with the gain code found. Figures from the clean-clone CI run of commit e2cf54f (2026-12-25):
+The trim bench runs both searches on the whole circuit, on transistors with the drawn array extracted, at 27 C, for five mismatch samples at each corner, every trial a DC solution: the gain trials from one .dc sweep that takes the gain register over its 32 codes at code 0, raises the code to 255 and takes the register back, and the start trials from one .dc sweep of the trim register at code 0 with the gain code found. Figures from the clean-clone CI run of commit 55daba7 (2026-12-25):
 
 | Corner | Gain code found | Span before gain trim | Span error after gain trim | Start code found | Start error after both trims |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 ## Seen
 
-In the clean-clone CI run of commit e2cf54f the ramp bench's worst settling error sat at the start of the second ramp, after the retrace and the four-clock hold: 0.197 LSB at tt (code 0), 0.130 LSB at ss_cold (code 1) and 0.318 LSB at ff_hot (code 0), against 0.034 LSB (tt) and 0.051 LSB (ss_cold) in the CI run of commit d83b2b1, before the vcp re-split. The settling row (at most 0.5 LSB) is still met. In that run's ff_hot waveform the far end lay 0.341 LSB above the static level of its code 200 ns after the retrace (code 0), 0.320 at 300 ns (code 0), 0.297 at 500 ns (code 2), 0.238 at 1 us (code 7) and 0.128 at 2 us (code 17), and at tt 0.221, 0.198, 0.157, 0.114 and 0.051 LSB, so the first steps of the second ramp carry a tail that decays over a few microseconds.
+In the clean-clone CI run of commit e2cf54f (of an earlier cut of the gain trim, not in this history; the CI run of commit 55daba7 gave the same three figures and codes) the ramp bench's worst settling error sat at the start of the second ramp, after the retrace and the four-clock hold: 0.197 LSB at tt (code 0), 0.130 LSB at ss_cold (code 1) and 0.318 LSB at ff_hot (code 0), against 0.034 LSB (tt) and 0.051 LSB (ss_cold) in the CI run of commit d83b2b1, before the vcp re-split. The settling row (at most 0.5 LSB) is still met. In that run's ff_hot waveform the far end lay 0.341 LSB above the static level of its code 200 ns after the retrace (code 0), 0.320 at 300 ns (code 0), 0.297 at 500 ns (code 2), 0.238 at 1 us (code 7) and 0.128 at 2 us (code 17), and at tt 0.221, 0.198, 0.157, 0.114 and 0.051 LSB, so the first steps of the second ramp carry a tail that decays over a few microseconds.
 
 ## Cause
 
