@@ -18,7 +18,7 @@ import numpy as np
 
 from loud import CODES, LSB, SPAN_NOMINAL, START_TARGET, gain, gray_to_binary
 from loud.decks import CODE_DRIVE, KEEP_NEWTON, active_netlist, gmin_points, total_iterations, whole_circuit
-from loud.gain import GAIN_CODES, GAIN_NOMINAL
+from loud.gain import GAIN_BITS, GAIN_CODES, GAIN_NOMINAL
 from loud.session import Session, SessionError
 from loud.trim import TRIM_BITS, drift, search
 from loud.waves import figure, read_vectors
@@ -71,7 +71,7 @@ def gain_register(code=GAIN_NOMINAL):
     whole = f"floor({step})"
     fraction = f"({step} - {whole})"
     lines = ["* gain register", f"vgtrim_step gtrim_step 0 {gray_to_binary(code)}", "vgain_phase gain_phase 0 0"]
-    for bit in range(TRIM_BITS):
+    for bit in range(GAIN_BITS):
         now, following = gray_bit(whole, bit), gray_bit(f"{whole} + 1", bit)
         lines.append(f"bgtrim{bit} gtrim_source{bit} 0 v = {{vdd}} * ({now} + {fraction} * ({following} - {now}))")
         lines.append(f"rgtrim{bit} gtrim_source{bit} gtrim{bit} 1k")

@@ -43,14 +43,20 @@ def steps(spans):
     return 100 * (spans[:-1] - spans[1:]) / spans[GAIN_NOMINAL]
 
 
+def farthest_step(steps, middle=STEP_MIDDLE_PCT):
+    """The step farthest from middle, with its sign, over every step given in any shape."""
+    steps = np.ravel(np.asarray(steps, dtype=float))
+    if steps.size == 0 or not np.all(np.isfinite(steps)):
+        raise ValueError("no finite steps to judge")
+    return float(steps[np.argmax(np.abs(steps - middle))])
+
+
 def worst_step(steps, middle=STEP_MIDDLE_PCT):
-    """The step farthest from middle, with its sign."""
+    """The step farthest from middle, with its sign, of the 31 steps of one gain register."""
     steps = np.asarray(steps, dtype=float)
     if steps.shape != (GAIN_CODES - 1,):
         raise ValueError(f"{steps.size} steps, expected {GAIN_CODES - 1}")
-    if not np.all(np.isfinite(steps)):
-        raise ValueError("a step is not finite")
-    return float(steps[np.argmax(np.abs(steps - middle))])
+    return farthest_step(steps, middle)
 
 
 def search(measure, target=SPAN_NOMINAL, bits=GAIN_BITS):

@@ -17,6 +17,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from loud import CODES
+from loud.gain import GAIN_CODES, GAIN_NOMINAL, farthest_step
 from loud.linearity import endpoint_fit, worst
 from loud.noise import integrate_density
 
@@ -34,9 +35,6 @@ GAIN_SOURCES = 2
 FRACTIONS = 32
 DIVIDER_DEVICES = GAIN_SOURCES * FRACTIONS
 FIXED_FRACTIONS = 17
-GAIN_CODES = 32
-GAIN_NOMINAL = 15
-GAIN_STEP_PCT = 0.2
 
 # the level is a fixed point of V = N * Iu(V) * RL(V), whose slope is near 1e-3
 ITERATIONS = 40
@@ -234,11 +232,8 @@ def gain_steps_pct(spans_of_gains):
 
 
 def worst_step(steps_pct):
-    """The step farthest from 0.2 %, over every step given."""
-    steps_pct = np.ravel(steps_pct)
-    if steps_pct.size == 0 or not np.all(np.isfinite(steps_pct)):
-        raise ValueError("no finite steps to judge")
-    return float(steps_pct[np.argmax(np.abs(steps_pct - GAIN_STEP_PCT))])
+    """The step farthest from 0.2 %, over every step of every instance given."""
+    return farthest_step(steps_pct)
 
 
 def inl(levels_of_codes):

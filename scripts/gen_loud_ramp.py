@@ -5,6 +5,7 @@ from pathlib import Path
 
 RAMP_UNITS = 255
 TRIM_BITS = 5
+GAIN_BITS = 5
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET = ROOT / "cells" / "loud_ramp.spice"
@@ -36,7 +37,7 @@ def netlist(name="loud_ramp"):
     opened = VARIANTS[name]
     units = [f"unit_on{k}" for k in range(RAMP_UNITS)]
     trims = [f"trim{bit}" for bit in range(TRIM_BITS)]
-    gains = [f"gtrim{bit}" for bit in range(TRIM_BITS)]
+    gains = [f"gtrim{bit}" for bit in range(GAIN_BITS)]
     ports = " ".join(["vdd", "vss", "vref", "out"] + opened)
     lines = [
         HEADER,
