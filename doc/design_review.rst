@@ -292,6 +292,12 @@ Findings while building the model, the logic's benches and the flow
      - None needed: the slack is positive at both corners with the 5 % derate. A larger
        HOLD_SLACK_MARGIN is the lever if it falls.
      - flow_hold_slack.
+   * - 34
+     - No minimum column load was given.
+     - ramp_buffer is a single stage compensated by its load; a lighter ladder lowers its phase
+       margin.
+     - The datasheet sets the full ladder as the minimum load.
+     - buffer_stability, on the full ladder only.
 
 Review of the built specification
 ---------------------------------

@@ -119,7 +119,7 @@ While run is low the logic holds code 0 and the output rests at the start level.
 | vdd, vss | supply | analog, 1.71 V to 1.89 V |
 | dvdd | supply | logic, 1.71 V to 1.89 V |
 | vref | input | 0.6 V reference, sets the span |
-| out | output | ramp, drives the column ladder |
+| out | output | ramp, drives the column ladder (at least the full 8 pF ladder) |
 | clk | input | 10 MHz |
 | rst_n | input | asynchronous reset, low active |
 | run | input | synchronous to clk, high while a ramp runs |

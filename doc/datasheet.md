@@ -31,13 +31,15 @@ which is (112 + t + n) * Vref / 255 at the nominal g = 15, independent of sheet 
 | temperature | 0 | 27 | 85 | C |
 | vref | | 0.6 | | V |
 | clk | | 10 | | MHz |
-| column load | | 8 pF in 4 sections of 100 ohm and 2 pF | | |
+| column load | 8 pF in 4 sections of 100 ohm and 2 pF | 8 pF in 4 sections of 100 ohm and 2 pF | | |
 
 ## Operation
 
 While run is low the logic holds code 0 and the output rests at the start level. With run high each rising clk edge advances the count by one, and exactly one more unit turns on, so no row carry can glitch the output. The count stops at 255. When run falls, code 0 is loaded on the next edge and the output retraces to the start. The logic then holds code 0 for four clocks whatever run does, because the retrace takes up to 220 ns. After rst_n is released the same four-clock hold applies.
 
 code[7:0] is Gray coded, so a column memory that latches it while it changes keeps one of the two neighbouring codes.
+
+The buffer is compensated by the column load and is shown stable only with the full ladder attached; a lighter load, such as fewer columns or out alone on a probe, is outside the operating conditions.
 
 The gain and then the start are trimmed once at final test by the procedure of the document "Trim procedure". Both trims are static and are set while the output rests at code 0; a reading after a change of gtrim waits 60 us for vbp_array.
 
